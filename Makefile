@@ -3,18 +3,22 @@
 SIGNOFF  ?= signoff
 CONFIG   := signoff/chopamp.toml
 BENCHES  := noise loop refloop gain tone ripple corner offset supply startup
-GENERATED := build/chop_ctrl.vvp build/fc_stage_disturbed.sp
+GENERATED := build/chop_ctrl.vvp build/fc_stage_disturbed.sp build/fc_stage_probed.sp
 
-.PHONY: all build typical test test-scripts signoff clean run-electrode run-duty
+.PHONY: all build typical test test-scripts signoff clean run-electrode run-duty run-crossings run-input-range run-offset-duty
 
 all: typical
 
 include mk/clocking.mk
+include mk/layout.mk
 
-build: $(GENERATED)
+build: $(GENERATED) layout
 
 build/fc_stage_disturbed.sp: spice/fc_stage.sp scripts/disturb.tcl
 	tclsh scripts/disturb.tcl spice/fc_stage.sp $@
+
+build/fc_stage_probed.sp: spice/fc_stage.sp scripts/disturb.tcl
+	tclsh scripts/disturb.tcl spice/fc_stage.sp $@ probe
 
 # Run every bench at the typical corner and print its figures
 typical: build
@@ -30,6 +34,22 @@ run-electrode: build
 run-duty: build
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --at mode=0,1 --at duty=0.4985,0.5015
 
+run-offset-duty: build
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 10 --at duty=0.4985,0.5015 --out build/runs/offset_duty
+
+# Each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+run-crossings: build
+	$(SIGNOFF) sim runs/crossings.toml blk_bias blk_lpf blk_clk refloop startup loop \
+		leaf_chop_in leaf_fc_pair leaf_fc_sink leaf_chop_out leaf_fc_load \
+		--corner $(CROSSINGS) --out build/runs/crossings
+	$(SIGNOFF) sim runs/crossings.toml ripple --corner $(CROSSINGS) --at mode=0,1 --out build/runs/crossings_ripple
+
+# 20 mV of DC on INP at the slow and fast corners
+run-input-range: build
+	$(SIGNOFF) sim $(CONFIG) gain ripple --corner ss_cold,ff_hot --at mode=0,1 --at sig_dc=20m \
+		--out build/runs/input_range
+
 test-scripts:
 	tclsh tests/test_scripts.tcl
 
@@ -41,7 +61,7 @@ signoff: build
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: build test-scripts test-logic signoff
+test: build test-scripts test-logic test-rules rules signoff
 
 clean:
 	rm -rf build

@@ -1,17 +1,26 @@
 * Gain at the filter corner
-.param sig_dc=0 sig_amp=5m sig_freq={mode ? 1000 : 350} duty=0.5 ref_electrode=10k supply_start=1
+.param cosim=1 sig_dc=0 sig_amp=5m sig_freq={mode ? 1000 : 350} duty=0.5 ref_electrode=10k supply_start=1
 .include spice/chopamp.sp
+.include spice/wires.sp
 .include spice/amp.sp
 .include spice/fc_stage.sp
 .include spice/clocking.sp
 .include spice/gmc_lpf.sp
 .include benches/fixture.inc
 
+* the filter settles from the operating point in 9 ms (ECG) and 2.5 ms (EMG)
+* at 3.0 V, where the slow corner lies, and in 4 ms and 2 ms elsewhere
+.param settle_time={vdd < 3.15 ? (mode ? 2.5m : 9m) : (mode ? 2m : 4m)}
+.csparam tstop={settle_time + (mode ? 3m : 5.72m)}
+
 .control
-tran 5u 12m 0 10u
-linearize v(fout) v(ref)
+save v(aout) v(fout) v(ref) v(vdd)
+tran 5u $&tstop 0 10u
+linearize v(aout) v(fout) v(ref) v(vdd)
+let amp = v(aout) - v(ref)
 let out = v(fout) - v(ref)
+let ref_error = v(ref) - v(vdd)/2
 set wr_singlescale
 set wr_vecnames
-wrdata corner.txt out
+wrdata corner.txt amp out ref_error
 .endc

@@ -7,7 +7,7 @@ vvddd vddd 0 pwl(0 {vddd*supply_start} 20u {vddd})
 * body on REF through the reference electrode, signal electrode into INP
 rref ref body {ref_electrode}
 cbody body 0 200p
-vsig sig body dc {sig_dc} sin(0 {sig_amp} {sig_freq})
+vsig sig body dc {sig_dc} sin({sig_dc} {sig_amp} {sig_freq})
 rsig sig inp 10k
 
 * logic inputs with 10 ns edges through 1 kOhm, clocks of duty {duty}
@@ -20,11 +20,12 @@ rmode mode_s mode 1k
 vrstn rstn_s 0 pwl(0 0 40u 0 40.01u {vddd})
 rrstn rstn_s rstn 1k
 
+
 * start from phase 2, which the clocks hold at t = 0
 .param phase=0
 .include benches/start_guess.inc
 
 * device with its loads
-xdut vdd 0 vddd inp ref aout fout clk4k clk10k mode rstn chopamp
+xdut vdd 0 vddd inp ref aout fout clk4k clk10k mode rstn chopamp cosim={cosim}
 cload aout 0 20p
 cfout fout 0 2p

@@ -1,6 +1,7 @@
 * Input noise, choppers held in each phase
 .param phase=1
 .include spice/chopamp.sp
+.include spice/wires.sp
 .include spice/amp.sp
 .include spice/fc_stage.sp
 .include spice/clocking.sp
@@ -24,25 +25,38 @@ cfout fout 0 2p
 .control
 set filetype=ascii
 
-* filter's own offset, referred to the input
-op
-let filter_uv = (v(fout) - v(aout)) * 1e5
-echo "filter_uv = $&filter_uv"
-
 * phase 1, clocks high
-noise v(aout,ref) vsig dec 10 1 100k 1
-setplot noise1
-write noise_phase1.raw all
+op
+let ref_error = abs(v(ref) - v(vdd)/2)
+let aout_error = abs(v(aout) - v(ref))
+echo "noise: phase 1 starts with REF $&ref_error V from VDD/2 and AOUT - REF at $&aout_error V"
+if ref_error < 0.01 & aout_error < 0.005
+  let filter_uv = (v(fout) - v(aout)) * 1e5
+  echo "filter_uv = $&filter_uv"
+  noise v(aout,ref) vsig dec 10 1 100k 1
+  setplot noise1
+  write noise_phase1.raw all
+else
+  echo "noise: phase 1 is not at the intended operating point"
+end
 
 * phase 2, clocks low
 alterparam phase=0
 reset
-noise v(aout,ref) vsig dec 10 1 100k 1
-setplot noise3
-write noise_phase2.raw all
+op
+let ref_error = abs(v(ref) - v(vdd)/2)
+let aout_error = abs(v(aout) - v(ref))
+echo "noise: phase 2 starts with REF $&ref_error V from VDD/2 and AOUT - REF at $&aout_error V"
+if ref_error < 0.01 & aout_error < 0.005
+  noise v(aout,ref) vsig dec 10 1 100k 1
+  setplot noise3
+  write noise_phase2.raw all
 
-* filter share at FOUT
-noise v(fout,ref) vsig dec 10 1 100k 1
-setplot noise5
-write noise_filter.raw all
+  * filter share at FOUT
+  noise v(fout,ref) vsig dec 10 1 100k 1
+  setplot noise5
+  write noise_filter.raw all
+else
+  echo "noise: phase 2 is not at the intended operating point"
+end
 .endc

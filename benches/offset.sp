@@ -1,29 +1,39 @@
 * Residual offset
-.param sig_dc=0 sig_amp=0 sig_freq=100 duty=0.5 ref_electrode=10k supply_start=0
+.param cosim=1 sig_dc=0 sig_amp=0 sig_freq=100 duty=0.5 ref_electrode=10k supply_start=1
 .include spice/chopamp.sp
+.include spice/wires.sp
 .include spice/amp.sp
-.include spice/fc_stage.sp
+.include build/fc_stage_probed.sp
 .include spice/clocking.sp
 .include spice/gmc_lpf.sp
 .include benches/fixture.inc
-.include benches/powerup.inc
+
+.csparam tstop={mode ? 0.75m : 1.25m}
 
 .control
-save all @n.xdut.xamp.xstage.xload.xn1.nsg13_hv_nmos[ids] @n.xdut.xamp.xstage.xload.xn2.nsg13_hv_nmos[ids]
-tran 2u 2m 0 5u uic
+save v(aout) v(fout) v(ref) v(vdd) i(v.xdut.xamp.xstage.vic1) i(v.xdut.xamp.xstage.vic2)
+tran 2u $&tstop 0 5u
 
 * cascode currents at the end of the run
-let ic1 = @n.xdut.xamp.xstage.xload.xn1.nsg13_hv_nmos[ids] * 1e6
-let ic2 = @n.xdut.xamp.xstage.xload.xn2.nsg13_hv_nmos[ids] * 1e6
+let ic1 = i(v.xdut.xamp.xstage.vic1) * 1e6
+let ic2 = i(v.xdut.xamp.xstage.vic2) * 1e6
 let last = length(ic1) - 1
 let ic1_ua = ic1[last]
 let ic2_ua = ic2[last]
 echo "ic1_ua = $&ic1_ua"
 echo "ic2_ua = $&ic2_ua"
 
-linearize v(aout) v(ref)
+* filter's own offset at the operating point that the run starts from
+* The filter is not chopped and settles in milliseconds, so its offset is
+* taken at t = 0, where the whole circuit sits at its DC solution.
+let filter_uv = (v(fout)[0] - v(aout)[0]) * 1e5
+echo "filter_uv = $&filter_uv"
+
+* amplifier offset at AOUT over whole chop periods
+linearize v(aout) v(ref) v(vdd)
 let amp = v(aout) - v(ref)
+let ref_error = v(ref) - v(vdd)/2
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt amp
+wrdata offset.txt amp ref_error
 .endc

@@ -1,6 +1,7 @@
 * Supply current while chopping
-.param sig_dc=0 sig_amp=0 sig_freq=100 duty=0.5 ref_electrode=10k supply_start=1
+.param cosim=1 sig_dc=0 sig_amp=0 sig_freq=100 duty=0.5 ref_electrode=10k supply_start=1
 .include spice/chopamp.sp
+.include spice/wires.sp
 .include spice/amp.sp
 .include spice/fc_stage.sp
 .include spice/clocking.sp
@@ -8,7 +9,7 @@
 .include benches/fixture.inc
 
 .control
-tran 2u 2m 0 5u
+tran 2u 1m 0 5u
 linearize i(vvdd) i(vvddd)
 let idd = -(i(vvdd) + i(vvddd))
 set wr_singlescale

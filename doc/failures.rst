@@ -150,3 +150,73 @@ Non-overlap of 1.3 ns
 The first phase driver gave only 1.3 ns between phases. A three-inverter
 feedback path with 6 um long devices from ci1b and ci2b back into the latch
 gives about 9 ns.
+
+Loop margin read with the loop broken at FB only
+------------------------------------------------
+
+The first loop bench broke the loop at FB and read 52.5 degrees at tt and
+48.9 degrees at ff_hot with a 1 Ohm reference electrode. Rin returns into
+REF, and REF's movement reaches INP through the body and the 10 kOhm signal
+electrode, so a second feedback path stayed closed inside the "forward"
+path and the bench reported a margin the circuit does not have. The bench
+now breaks the loop at AOUT, between out_ab and fb_net, where every
+feedback path leaves, and takes the loop gain from Tian's two injections
+(``scripts/loop_margin.tcl``). Each case's margin is found from its own data,
+and a case without a crossing stops the script, so no case can repeat the
+previous one's figure.
+
+Ripple bench without its disturbance
+------------------------------------
+
+The disturbance source was written as ``dc {dist_dc} sin(0 ...)``. A
+transient takes a SIN source's own offset, which was 0, so the 1 mV at the
+pair never reached a transient, and the 0.34 mVpp that the ripple bench
+read at tt was REF's own ripple on ``v(fout)``. The same slip left the
+fixture's ``sig_dc`` out of every transient. Both offsets now sit inside the
+sine, the ripple is taken on FOUT - REF, and the gain and ripple benches
+print the DC they measured at INP - REF.
+
+Operating point lost on the phase driver's loop
+-----------------------------------------------
+
+At ss_cold in ECG, and in a few other benches and modes, ngspice's
+operating point failed and the transient fallback started the run with REF
+near 0.8 V. The cause was the non-overlap loop of chop_drv: each phase waits
+for the other's lines through a chain of inverters, so the two NOR gates
+and the chains form a latch, and gmin and source stepping lose it. With the
+driver replaced by ideal phase sources, the whole circuit converged in 24 of
+24 corner and mode cases; with the loop opened, also in 24 of 24. While RSTN
+is low, the loop is now opened by two devices in each NOR gate, driven by
+RSTN through the kit's buffer and a third level shifter. Every bench holds
+RSTN low at its operating point. The price is that the chopper phases have
+no non-overlap while RSTN is low. Two further aids were needed: ``rshunt``
+of 1 TOhm on every node (the filter OTAs' tails of tens of nA leave nodes
+that the solver cannot steer), and a starting guess for the bias generator
+at its powered point, away from the zero-current state that its start-up
+leaves.
+
+Each chopping bench now checks its state at t = 0 (REF within 10 mV of
+VDD/2, AOUT - REF and FOUT - REF within 5 mV) and the drift of FOUT - REF
+across its window (under 0.1 mV, after the tone and its harmonics and the
+chop ripple are fitted out), and prints nothing when either fails.
+
+Transient runs over 3 minutes
+-----------------------------
+
+At reltol = 1e-4 each chop edge costs about 500 time points, because the
+phase driver's edges and its 9 ns non-overlap chain are resolved in steps
+under 1 ns. The EMG gain, tone and ripple runs took 5 to 12 minutes. Three
+attempts were recorded:
+
+1. reltol = 1e-3 halves the time points. A 2 ms ripple run from the same
+   state read AOUT at 22.91 mVpp against 22.69 mVpp and FOUT - REF at
+   -0.330 mV against -0.331 mV, so the figures hold within 1 %. But EMG runs
+   stopped on "timestep too small" at REF, 10 to 20 ns after a chop edge,
+   and a vntol of 10 uV (for the thermal nodes of the rhigh models) cured
+   only some of them.
+2. A maximum step of 5 us in EMG (a twentieth of the chop period) cured the
+   run that had stopped at 6.325 ms, but others stopped at other edges.
+3. Windows were cut to what each figure needs: the filter settles from the
+   operating point in about 6 ms at ss_cold in ECG and 2.5 ms in EMG, so the
+   gain and tone runs end after one whole 100 Hz period from there, and only
+   the measured nodes are saved.

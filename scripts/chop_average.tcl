@@ -1,8 +1,8 @@
 # Average over whole chop periods
 #
 # Averages each named vector over the largest whole number of chop periods
-# that fits between -from and the end of the run, and prints it times its
-# scale. Usage:
+# that fits between -from and the end of the run, or takes its peak-to-peak
+# span there with -statistic pp, and prints it times its scale. Usage:
 #   tclsh scripts/chop_average.tcl -file offset.txt -period 250u,100u -from 1m \
 #       -figure vos_uv:amp:1e5
 
@@ -21,18 +21,32 @@ proc chop_average::mean {times values index} {
     return [expr {$area / ([lindex $times end] - [lindex $times $index])}]
 }
 
+# Return the peak-to-peak span of values over samples index..end
+proc chop_average::span {values index} {
+    set window [lrange $values $index end]
+    expr {[tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}
+}
+
 proc chop_average::main {argv} {
-    set options [wave::options $argv {-file "" -period "" -from 0 -dir ""}]
+    set options [wave::options $argv {-file "" -period "" -from 0 -dir "" -statistic mean}]
+    set statistic [dict get $options -statistic]
+    if {$statistic ni {mean pp}} { error "-statistic '$statistic' is neither mean nor pp" }
     set path [file join [dict get $options -dir] [dict get $options -file]]
     set period [wave::seconds [wave::by_mode [dict get $options -period]]]
-    set from [wave::seconds [dict get $options -from]]
+    set from [wave::seconds [wave::by_mode [dict get $options -from]]]
     set table [wave::read $path]
     set times [lindex [dict values $table] 0]
     lassign [wave::window_start $times $period $from] index count
-    puts "note: averaged over $count whole chop periods of [format %g $period] s"
+    puts "note: $statistic over $count whole chop periods of [format %g $period] s"
+    wave::check_state $table $path $index $options
     foreach figure [dict get $options figures] {
         lassign $figure name vector scale
-        set value [mean $times [wave::column $table $vector $path] $index]
+        set values [wave::column $table $vector $path]
+        if {$statistic eq "mean"} {
+            set value [mean $times $values $index]
+        } else {
+            set value [span $values $index]
+        }
         puts [format "%s = %.6g" $name [expr {$value * $scale}]]
     }
 }

@@ -1,23 +1,39 @@
 # First stage with a disturbance source
 #
 # Writes a copy of the first-stage parent in which a voltage source sits in
-# series with the gate of one input device, for the tone and ripple benches.
-# The source takes its value from the bench's parameters dist_dc, dist_amp
-# and dist_freq. Usage: tclsh scripts/disturb.tcl spice/fc_stage.sp build/fc_stage_disturbed.sp
+# series with the gate of one input device, for the tone and ripple benches,
+# or with "probe" a copy in which 0 V sources (vic1, vic2) carry the cascode
+# currents from fc_load into the folding nodes, for the offset bench. The
+# disturbance takes its value from the bench's parameters dist_dc, dist_amp
+# and dist_freq. Usage:
+#   tclsh scripts/disturb.tcl spice/fc_stage.sp build/fc_stage_disturbed.sp
+#   tclsh scripts/disturb.tcl spice/fc_stage.sp build/fc_stage_probed.sp probe
 
-proc disturb {source target} {
+proc disturb {source target {kind disturb}} {
     set channel [open $source r]
     set text [read $channel]
     close $channel
 
-    # Move the pair's first gate to a new node behind the source
-    set pattern {(?n)^(xpair\s+)g1(\s)}
-    if {[regexp -all $pattern $text] != 1} {
-        error "$source: expected one xpair instance with its first gate on g1"
+    if {$kind eq "disturb"} {
+        # Move the pair's first gate to a new node behind the source
+        set pattern {(?n)^(xpair\s+)g1(\s)}
+        if {[regexp -all $pattern $text] != 1} {
+            error "$source: expected one xpair instance with its first gate on g1"
+        }
+        regsub $pattern $text {\1g1_dist\2} text
+        set lines "vdist g1_dist g1 dc {dist_dc} sin({dist_dc} {dist_amp} {dist_freq})"
+    } elseif {$kind eq "probe"} {
+        # Move the load's cascode sources behind the probes
+        set pattern {(?n)^(xload\s+)c1 c2(\s)}
+        if {[regexp -all $pattern $text] != 1} {
+            error "$source: expected one xload instance on c1 c2"
+        }
+        regsub $pattern $text {\1c1_probe c2_probe\2} text
+        set lines "vic1 c1_probe c1 0\nvic2 c2_probe c2 0"
+    } else {
+        error "unknown kind $kind: give disturb or probe"
     }
-    regsub $pattern $text {\1g1_dist\2} text
-    set source_line "vdist g1_dist g1 dc {dist_dc} sin(0 {dist_amp} {dist_freq})"
-    if {[regsub {(?n)^(\.ends)} $text "$source_line\n\\1" text] != 1} {
+    if {[regsub {(?n)^(\.ends)} $text "$lines\n\\1" text] != 1} {
         error "$source: no .ends"
     }
 
@@ -29,8 +45,8 @@ proc disturb {source target} {
     puts "disturb: wrote $target"
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/disturb.tcl SOURCE TARGET"
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    puts stderr "usage: tclsh scripts/disturb.tcl SOURCE TARGET \[probe\]"
     exit 2
 }
 if {[catch {disturb {*}$argv} message]} {

@@ -35,11 +35,12 @@ proc fourier::main {argv} {
     if {![string is double -strict $frequency] || $frequency <= 0} {
         error "-freq '$frequency' is not a frequency"
     }
-    set from [wave::seconds [dict get $options -from]]
+    set from [wave::seconds [wave::by_mode [dict get $options -from]]]
     set table [wave::read $path]
     set times [lindex [dict values $table] 0]
     lassign [wave::window_start $times [expr {1.0 / $frequency}] $from] index count
     puts "note: Fourier amplitude at $frequency Hz over $count whole periods"
+    wave::check_state $table $path $index $options
     foreach figure [dict get $options figures] {
         lassign $figure name vector scale
         set value [amplitude $times [wave::column $table $vector $path] $index $frequency]

@@ -104,13 +104,155 @@ proc wave::by_mode {text} {
     return [lindex $values $mode]
 }
 
+# Read "vector:expected:tolerance" for a start check
+proc wave::start_spec {text} {
+    set parts [split $text :]
+    if {[llength $parts] != 3} { error "start check '$text' is not vector:expected:tolerance" }
+    lassign $parts vector expected tolerance
+    list $vector [number $expected] [number $tolerance]
+}
+
+# Read "vector:limit[:frequency[:period]]" for a drift check
+proc wave::drift_spec {text} {
+    set parts [split $text :]
+    if {[llength $parts] < 2 || [llength $parts] > 4} {
+        error "drift check '$text' is not vector:limit\[:frequency\[:period\]\]"
+    }
+    lassign $parts vector limit frequency period
+    if {$frequency eq ""} { set frequency 0 }
+    if {$period eq ""} { set period 0 }
+    list $vector [number $limit] [number [by_mode $frequency]] [number [by_mode $period]]
+}
+
+# Read a number with an optional m, u or n suffix
+proc wave::number {text} {
+    if {[catch {seconds $text} value]} { error "'$text' is not a number" }
+    return $value
+}
+
+# Return the means of values over whole periods from sample index on, as
+# lists of period centres and means
+proc wave::period_means {times values index period} {
+    set centres {}
+    set means {}
+    set start [lindex $times $index]
+    set area 0.0
+    set last [expr {[llength $times] - 1}]
+    for {set i $index} {$i < $last} {incr i} {
+        set t0 [lindex $times $i]
+        set t1 [lindex $times $i+1]
+        set area [expr {$area + 0.5 * ($t1 - $t0) * ([lindex $values $i] + [lindex $values $i+1])}]
+        if {$t1 - $start >= $period * (1 - 1e-6)} {
+            lappend centres [expr {0.5 * ($start + $t1)}]
+            lappend means [expr {$area / ($t1 - $start)}]
+            set start $t1
+            set area 0.0
+        }
+    }
+    list $centres $means
+}
+
+# Return the fitted straight-line change of values over samples index..end
+# A tone at frequency (none for 0), its harmonics up to the fifth and the mean
+# are fitted with the line, so whole periods of a signal do not read as
+# drift: over one period a lone harmonic k leans a line by 1.9/k of its
+# amplitude. With a chop period the
+# values are first averaged over whole chop periods, so the ripple does not
+# either.
+proc wave::drift {times values index frequency {period 0}} {
+    set window [expr {[lindex $times end] - [lindex $times $index]}]
+    if {$period > 0} {
+        lassign [period_means $times $values $index $period] times values
+        set index 0
+        if {[llength $times] < 4} { error "fewer than four whole chop periods in the drift window" }
+    }
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set t0 [lindex $times $index]
+    set span [expr {[lindex $times end] - $t0}]
+    set harmonics [expr {$frequency > 0 ? 5 : 0}]
+    set size [expr {2 + 2 * $harmonics}]
+    for {set r 0} {$r < $size} {incr r} {
+        for {set c 0} {$c <= $size} {incr c} { set a($r,$c) 0.0 }
+    }
+
+    # Accumulate the normal equations
+    foreach t [lrange $times $index end] y [lrange $values $index end] {
+        set x [expr {($t - $t0) / $span - 0.5}]
+        set basis [list 1.0 $x]
+        for {set k 1} {$k <= $harmonics} {incr k} {
+            lappend basis [expr {cos($k * $omega * $t)}] [expr {sin($k * $omega * $t)}]
+        }
+        for {set r 0} {$r < $size} {incr r} {
+            set br [lindex $basis $r]
+            for {set c 0} {$c < $size} {incr c} {
+                set a($r,$c) [expr {$a($r,$c) + $br * [lindex $basis $c]}]
+            }
+            set a($r,$size) [expr {$a($r,$size) + $br * $y}]
+        }
+    }
+
+    # Solve by Gaussian elimination with partial pivoting
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set r [expr {$k + 1}]} {$r < $size} {incr r} {
+            if {abs($a($r,$k)) > abs($a($pivot,$k))} { set pivot $r }
+        }
+        if {abs($a($pivot,$k)) < 1e-300} { error "the drift fit is singular: too few samples in the window" }
+        for {set c 0} {$c <= $size} {incr c} {
+            set swap $a($k,$c)
+            set a($k,$c) $a($pivot,$c)
+            set a($pivot,$c) $swap
+        }
+        for {set r 0} {$r < $size} {incr r} {
+            if {$r == $k} continue
+            set factor [expr {$a($r,$k) / $a($k,$k)}]
+            for {set c $k} {$c <= $size} {incr c} {
+                set a($r,$c) [expr {$a($r,$c) - $factor * $a($k,$c)}]
+            }
+        }
+    }
+    return [expr {$a(1,$size) / $a(1,1) * $window / $span}]
+}
+
+# Check the state at t = 0 and the drift over the window, or fail
+proc wave::check_state {table path index options} {
+    set times [lindex [dict values $table] 0]
+    foreach spec [dict get $options starts] {
+        lassign $spec vector expected tolerance
+        if {abs([lindex $times 0]) > 1e-12} {
+            error "$path does not start at t = 0, so its starting state is unknown"
+        }
+        set value [lindex [column $table $vector $path] 0]
+        if {abs($value - $expected) > $tolerance} {
+            error [format "%s is %.4g V at t = 0, not %.4g V within %.3g V: the run did not start from the intended operating point" \
+                $vector $value $expected $tolerance]
+        }
+        puts [format "note: %s at t = 0 is %.4g mV (intended %.4g mV)" $vector [expr {$value * 1e3}] [expr {$expected * 1e3}]]
+    }
+    foreach spec [dict get $options drifts] {
+        lassign $spec vector limit frequency period
+        set change [drift $times [column $table $vector $path] $index $frequency $period]
+        if {abs($change) > $limit} {
+            error [format "%s drifts by %.4g mV across the window, more than %.4g mV: not settled" \
+                $vector [expr {$change * 1e3}] [expr {$limit * 1e3}]]
+        }
+        puts [format "note: %s drifts by %.4g mV across the window" $vector [expr {$change * 1e3}]]
+    }
+}
+
 # Parse -key value options against their defaults
 proc wave::options {argv defaults} {
     set options $defaults
     set figures {}
+    set starts {}
+    set drifts {}
     foreach {key value} $argv {
         if {$key eq "-figure"} {
             lappend figures [figure_spec $value]
+        } elseif {$key eq "-start"} {
+            lappend starts [start_spec $value]
+        } elseif {$key eq "-drift"} {
+            lappend drifts [drift_spec $value]
         } elseif {[dict exists $options $key]} {
             dict set options $key $value
         } else {
@@ -120,6 +262,8 @@ proc wave::options {argv defaults} {
     if {[llength $argv] % 2} { error "option [lindex $argv end] has no value" }
     if {[llength $figures] == 0} { error "no -figure given" }
     dict set options figures $figures
+    dict set options starts $starts
+    dict set options drifts $drifts
     if {[dict get $options -dir] eq ""} {
         if {![info exists ::env(SIGNOFF_DIR)]} { error "no -dir and no SIGNOFF_DIR" }
         dict set options -dir $::env(SIGNOFF_DIR)

@@ -1,20 +1,27 @@
 * Chopper phase driver
-.subckt chop_drv vdd vss chop ci1 ci1b ci2 ci2b co1 co2
+.subckt chop_drv vdd vss chop rstn ci1 ci1b ci2 ci2b co1 co2
 * invert the input
 xmi1 chopb chop vss vss sg13_hv_nmos w=1u l=0.45u
 xmi2 chopb chop vdd vdd sg13_hv_pmos w=3u l=0.45u
 
 * start phase 1 only once ci2b is back high
+* While RSTN is low, xma5 and xma6 take on2 out of the gate. That opens the
+* loop through both phases, so the held phase is a unique DC state that
+* ngspice's operating point finds, at the cost of no non-overlap in reset.
 xma1 n1 chopb vss vss sg13_hv_nmos w=1u l=0.45u
-xma2 n1 on2 vss vss sg13_hv_nmos w=1u l=0.45u
+xma2 n1 on2 m1 vss sg13_hv_nmos w=2u l=0.45u
+xma5 m1 rstn vss vss sg13_hv_nmos w=2u l=0.45u
 xma3 s1 chopb vdd vdd sg13_hv_pmos w=6u l=0.45u
 xma4 n1 on2 s1 vdd sg13_hv_pmos w=6u l=0.45u
+xma6 n1 rstn s1 vdd sg13_hv_pmos w=6u l=0.45u
 
 * start phase 2 only once ci1b is back high
 xmb1 n2 chop vss vss sg13_hv_nmos w=1u l=0.45u
-xmb2 n2 on1 vss vss sg13_hv_nmos w=1u l=0.45u
+xmb2 n2 on1 m2 vss sg13_hv_nmos w=2u l=0.45u
+xmb5 m2 rstn vss vss sg13_hv_nmos w=2u l=0.45u
 xmb3 s2 chop vdd vdd sg13_hv_pmos w=6u l=0.45u
 xmb4 n2 on1 s2 vdd sg13_hv_pmos w=6u l=0.45u
+xmb6 n2 rstn s2 vdd sg13_hv_pmos w=6u l=0.45u
 
 * predrive phase 1
 xmc1 a1 n1 vss vss sg13_hv_nmos w=2u l=0.45u

@@ -31,15 +31,17 @@ apass_fsel [d_fsel_rtl d_rstn d_mode] d_fsel clocking_fsel_lut
 
 * return to VDDD levels
 * Keep the 1 ns default edges: 200 ps edges stop the lv PSP buffer with timestep too small.
-aout [d_chop d_fsel] [%vd(chop_dac vss) %vd(fsel_dac vss)] clocking_dac
+aout [d_chop d_fsel d_rstn] [%vd(chop_dac vss) %vd(fsel_dac vss) %vd(rstn_dac vss)] clocking_dac
 .model clocking_dac dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
 * buffer as the placed cells would
 xbuf_chop chop_lv chop_dac vddd vss sg13g2_buf_1
 xbuf_fsel fsel_lv fsel_dac vddd vss sg13g2_buf_1
+xbuf_rstn rstn_lv rstn_dac vddd vss sg13g2_buf_1
 
 * shift to VDD and make the phases
 xup_chop vdd vss vddd chop_lv chop lvl_up
 xup_fsel vdd vss vddd fsel_lv fsel lvl_up
-xdrv vdd vss chop ci1 ci1b ci2 ci2b co1 co2 chop_drv
+xup_rstn vdd vss vddd rstn_lv rstn_hv lvl_up
+xdrv vdd vss chop rstn_hv ci1 ci1b ci2 ci2b co1 co2 chop_drv
 .ends

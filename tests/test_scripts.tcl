@@ -87,5 +87,57 @@ check "a garbled noise plot fails" [expr {$code != 0 && [figure $output in_nv] e
 lassign [run noise_split.tcl [list -dir [file join $cases nowhere] -fchop 4000 -chopped $chopped]] code output
 check "missing noise plots fail" [expr {$code != 0 && [figure $output in_nv] eq ""}] $output
 
+puts "testing loop_margin.tcl"
+set loops [file join $cases loop]
+lassign [run loop_margin.tcl [list -dir $loops -prefix "" -cases a -op op_good.txt -vdd 3.3]] code output
+check "a 60.07 deg loop reads 60.07 deg" [expr {$code == 0 && [near [figure $output pm_deg] 60.07 0.3]}] $output
+check "its crossover reads 86.60 kHz" [near [figure $output crossover_hz] 86600 900] $output
+lassign [run loop_margin.tcl [list -dir $loops -prefix "" -cases a,b -closed 1]] code output
+check "the worse loop is printed when it comes second" [expr {$code == 0 && [near [figure $output pm_deg] 47.12 0.3]}] $output
+check "its crossover reads 73.19 kHz" [near [figure $output crossover_hz] 73190 750] $output
+check "a 1 dB closed-loop peak reads 1 dB" [near [figure $output peaking_db] 1.0 0.05] $output
+lassign [run loop_margin.tcl [list -dir $loops -prefix "" -cases b,a -closed 1]] code output
+check "the worse loop is printed when it comes first" [expr {$code == 0 && [near [figure $output pm_deg] 47.12 0.3]}] $output
+check "the larger peak is printed in either order" [near [figure $output peaking_db] 1.0 0.05] $output
+lassign [run loop_margin.tcl [list -dir $loops -prefix "" -cases positive]] code output
+check "a loop of the wrong sign fails" [expr {$code != 0 && [figure $output pm_deg] eq ""}] $output
+lassign [run loop_margin.tcl [list -dir $loops -prefix "" -cases low]] code output
+check "a loop that never crosses 1 fails" [expr {$code != 0 && [figure $output pm_deg] eq ""}] $output
+lassign [run loop_margin.tcl [list -dir [file join $loops garbled] -prefix "" -cases a]] code output
+check "a garbled table fails" [expr {$code != 0 && [figure $output pm_deg] eq ""}] $output
+lassign [run loop_margin.tcl [list -dir $loops -prefix "" -cases a,missing]] code output
+check "a missing case fails" [expr {$code != 0 && [figure $output pm_deg] eq ""}] $output
+lassign [run loop_margin.tcl [list -dir $loops -prefix "" -cases a -op op_ref_low.txt -vdd 3.3]] code output
+check "REF away from VDD/2 fails" [expr {$code != 0 && [figure $output pm_deg] eq ""}] $output
+lassign [run loop_margin.tcl [list -dir $loops -prefix "" -cases a -op op_phase_stuck.txt -vdd 3.3]] code output
+check "a chop phase that did not change fails" [expr {$code != 0 && [figure $output pm_deg] eq ""}] $output
+lassign [run loop_margin.tcl [list -dir $loops -prefix "" -cases a -op missing.txt -vdd 3.3]] code output
+check "a missing operating point fails" [expr {$code != 0 && [figure $output pm_deg] eq ""}] $output
+
+puts "testing the start and drift checks"
+set settle [list -dir $cases -freq 100 -from 5m -figure amp:amp:200 -start ref_error:0:10m -start out:0:5m]
+lassign [run fourier.tcl [concat $settle -file settle_good.txt -drift out:0.1m:100:250u]] code output
+check "a settled run passes both checks" [expr {$code == 0 && [near [figure $output amp] 1.0 0.005]}] $output
+check "a 5 mV tone, its harmonic and a 2 mV chop square read no drift" [regexp {out drifts by (-?[0-9.e-]+) mV} $output -> drift] $output
+check "the drift reads under 1 uV" [expr {[info exists drift] && abs($drift) < 0.001}] $output
+lassign [run fourier.tcl [concat $settle -file settle_rising.txt -drift out:1m:100:250u]] code output
+check "a rise of 0.5 mV reads +0.5 mV" [expr {$code == 0 && [regexp {out drifts by (-?[0-9.e-]+) mV} $output -> drift] && [near $drift 0.5 0.01]}] $output
+lassign [run fourier.tcl [concat $settle -file settle_falling.txt -drift out:1m:100:250u]] code output
+check "a fall of 0.5 mV reads -0.5 mV" [expr {$code == 0 && [regexp {out drifts by (-?[0-9.e-]+) mV} $output -> drift] && [near $drift -0.5 0.01]}] $output
+lassign [run fourier.tcl [concat $settle -file settle_rising.txt -drift out:0.1m:100:250u]] code output
+check "a rise over the limit fails" [expr {$code != 0 && [figure $output amp] eq ""}] $output
+lassign [run fourier.tcl [concat $settle -file settle_falling.txt -drift out:0.1m:100:250u]] code output
+check "a fall over the limit fails" [expr {$code != 0 && [figure $output amp] eq ""}] $output
+lassign [run fourier.tcl [concat $settle -file settle_bad_start.txt -drift out:0.1m:100:250u]] code output
+check "REF 0.71 V off at t = 0 fails" [expr {$code != 0 && [figure $output amp] eq ""}] $output
+lassign [run fourier.tcl [concat $settle -file settle_good.txt -drift out:0.1m:100:250u,100u]] code output
+check "a mode-dependent chop period without a mode fails" [expr {$code != 0}] $output
+lassign [run fourier.tcl [concat $settle -file settle_good.txt -drift out:0.1m:100:garbled]] code output
+check "a garbled drift check fails" [expr {$code != 0}] $output
+lassign [run chop_average.tcl [list -dir $cases -file square_offset.txt -statistic pp -period 250u -from 1m -figure pp_mv:amp:1000 -drift amp:0.1m:0:250u]] code output
+check "a 20 mV square reads 20 mVpp" [expr {$code == 0 && [near [figure $output pp_mv] 20.0 0.01]}] $output
+lassign [run chop_average.tcl [list -dir $cases -file square_offset.txt -statistic rms -period 250u -figure pp_mv:amp:1000]] code output
+check "an unknown statistic fails" [expr {$code != 0 && [figure $output pp_mv] eq ""}] $output
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

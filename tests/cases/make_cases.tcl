@@ -103,3 +103,95 @@ set channel [open noise_garbled/noise_phase2.raw w]
 puts -nonewline $channel [string range $text 0 [expr {[string length $text] / 2}]]
 close $channel
 puts "wrote noise_garbled"
+
+# Loop gain cases for Tian's method
+# A driver E = -A vf behind 1 Ohm feeds the probe, and the return side loads
+# it with 1 Ohm, so the true loop gain is A / 2. With A / 2 = 1000 and poles at
+# 100 Hz and p2, the margin is 60.07 deg at 86.60 kHz (p2 = 150 kHz) and
+# 47.12 deg at 73.19 kHz (p2 = 78.6 kHz).
+proc tian_case {path gain p1 p2 probe_v probe_i} {
+    set rows {}
+    for {set k 0} {$k <= 140} {incr k} {
+        set f [expr {10.0 * 10 ** ($k / 20.0)}]
+
+        # A = gain / ((1 + j f/p1) (1 + j f/p2))
+        set dr [expr {1.0 - $f * $f / ($p1 * $p2)}]
+        set di [expr {$f / $p1 + $f / $p2}]
+        set norm [expr {$dr * $dr + $di * $di}]
+        set ar [expr {$gain * $dr / $norm}]
+        set ai [expr {-$gain * $di / $norm}]
+
+        # vf = (Ii - Vi) / (2 + A), V at the driver side = vf + Vi, I = vf
+        set br [expr {2.0 + $ar}]
+        set bi $ai
+        set bnorm [expr {$br * $br + $bi * $bi}]
+        set nr [expr {$probe_i - $probe_v}]
+        set vfr [expr {$nr * $br / $bnorm}]
+        set vfi [expr {-$nr * $bi / $bnorm}]
+        lappend rows [list $f [expr {$vfr + $probe_v}] $vfi $vfr $vfi]
+    }
+    table $path {frequency vr vi ir ii} $rows
+}
+
+file mkdir loop
+tian_case loop/a_v.txt 2000 100 150e3 1 0
+tian_case loop/a_i.txt 2000 100 150e3 0 1
+tian_case loop/b_v.txt 2000 100 78.6e3 1 0
+tian_case loop/b_i.txt 2000 100 78.6e3 0 1
+tian_case loop/positive_v.txt -2000 100 150e3 1 0
+tian_case loop/positive_i.txt -2000 100 150e3 0 1
+tian_case loop/low_v.txt 1.0 100 150e3 1 0
+tian_case loop/low_i.txt 1.0 100 150e3 0 1
+
+# Closed-loop gains: 10 rising to a peak of 11.22 (1 dB), and flat
+set rows {}
+for {set k 0} {$k <= 140} {incr k} {
+    set f [expr {10.0 * 10 ** ($k / 20.0)}]
+    lappend rows [list $f [expr {10.0 + 1.22 * exp(-8.0 * (log10($f) - 5) ** 2)}]]
+}
+table loop/a_closed.txt {frequency gain} $rows
+set rows {}
+for {set k 0} {$k <= 140} {incr k} {
+    lappend rows [list [expr {10.0 * 10 ** ($k / 20.0)}] 10.0]
+}
+table loop/b_closed.txt {frequency gain} $rows
+
+# A broken table, and operating points good and bad
+set channel [open loop/a_v.txt r]
+set text [read $channel]
+close $channel
+file mkdir loop/garbled
+set channel [open loop/garbled/a_v.txt w]
+puts -nonewline $channel [regsub {\n(\s*\S+\s+\S+)} $text "\n\\1 extra"]
+close $channel
+file copy -force loop/a_i.txt loop/garbled/a_i.txt
+proc op_file {path lines} {
+    set channel [open $path w]
+    puts $channel "# operating point of each phase"
+    foreach line $lines { puts $channel $line }
+    close $channel
+    puts "wrote $path"
+}
+op_file loop/op_good.txt {"phase 1 ref 1.65 aout 0.0002 ci1 3.3" "phase 0 ref 1.6502 aout -0.0001 ci1 0.0"}
+op_file loop/op_ref_low.txt {"phase 1 ref 1.65 aout 0.0002 ci1 3.3" "phase 0 ref 0.79 aout 0.0003 ci1 0.0"}
+op_file loop/op_phase_stuck.txt {"phase 1 ref 1.65 aout 0.0002 ci1 3.3" "phase 0 ref 1.65 aout 0.0002 ci1 3.3"}
+
+# Start and drift cases: 5 mV at 100 Hz with 0.25 mV of second harmonic and a
+# 4 kHz square of 2 mV on out, REF 1 mV above VDD/2; the drifting ones add a
+# ramp of +-0.5 mV over 5 to 15 ms
+proc settle_case {path ramp start_error} {
+    global pi
+    set rows {}
+    for {set i 0} {$i <= 1500} {incr i} {
+        set t [expr {$i * 1e-5}]
+        set square [expr {fmod($t + 1e-9, 250e-6) < 125e-6 ? 2e-3 : -2e-3}]
+        set drift [expr {$t > 5e-3 ? $ramp * ($t - 5e-3) / 10e-3 : 0.0}]
+        set out [expr {5e-3 * sin(2 * $pi * 100 * $t) + 0.25e-3 * sin(4 * $pi * 100 * $t) + $square + $drift}]
+        lappend rows [list $t $out $out [expr {$i == 0 ? $start_error : 1e-3}]]
+    }
+    table $path {time amp out ref_error} $rows
+}
+settle_case settle_good.txt 0 1e-3
+settle_case settle_rising.txt 0.5e-3 1e-3
+settle_case settle_falling.txt -0.5e-3 1e-3
+settle_case settle_bad_start.txt 0 -0.71

@@ -92,19 +92,24 @@ either electrode.
 ## Getting started
 
 You need ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog
-13, Tcl 8.6, GNU make and the IHP SG13G2 PDK under `PDK_ROOT`. The sign-off
-tool `signoff` is required as well: it runs the benches at the corners and
-holds each figure to the specification. Its last line is its verdict, and only
-SIGNOFF PASS is signed off.
+13, Tcl 8.6, GNU make, Magic, netgen, KLayout with its Python module (found
+through `PYTHON_EXE`) and the IHP SG13G2 PDK under `PDK_ROOT`. The sign-off
+tool `signoff` is required as well: it runs the benches at the corners,
+checks the drawn leaves in DRC and LVS, and holds each figure to the
+specification. Its last line is its verdict, and only SIGNOFF PASS is signed
+off.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for co-simulation and the disturbed first stage, then runs every bench at tt and prints its figures |
-| `make test` | what CI runs: the build, the tests of the measurement scripts, the Icarus reset test of chop_ctrl, then `signoff run` on each configuration in `signoff/` |
-| `make run-electrode`, `make run-duty` | runs recorded outside CI: the gain bench with a 100 kOhm reference electrode, the tone bench at both ends of the duty range |
+| `make` | builds the logic for co-simulation, the disturbed first stage and the drawn core, then runs every bench at tt and prints its figures |
+| `make layout` | draws the five first-stage leaves from `layout/core.tcl` into `build/gds/` |
+| `make rules` | measures LU.b and the wide-line space on the drawn core with `scripts/kit_rules.py` |
+| `make test` | what CI runs: the build, the tests of the measurement scripts and of the rule script, the Icarus reset test of chop_ctrl, the rule script on the core, then `signoff run` on each configuration in `signoff/` |
+| `make run-crossings`, `make run-input-range`, `make run-offset-duty`, `make run-electrode`, `make run-duty` | runs recorded outside CI in `doc/runs.rst` |
+| `make layout-png` | redraws `doc/img/core.png` from the drawn core |
 
 `.ci/run` installs the Debian packages that the build uses, runs `make test`
-and prints `signoff/pending`. A whole CI run on a clean clone took 1141 s (19 minutes) on 8 cores, with the packages already installed, and ended in SIGNOFF OPEN: every item that is not met stands in `signoff/pending`.
+and prints `signoff/pending`.
 
 ## Design
 
@@ -120,14 +125,47 @@ and prints `signoff/pending`. A whole CI run on a clean clone took 1141 s (19 mi
 | out_ab | floating class-AB control, common-source output, Miller Rc and Cc of 48 pF | 35 uA |
 | fb_net | ten 8 kOhm rhigh units: Rin and nine in series for Rf | 0 |
 | gmc_ota, gmc_lpf | rhigh-degenerated OTAs in weak inversion, two 40 pF MIM capacitors | 1.2 uA |
-| lvl_up, chop_drv | level shifter to VDD, break-before-make phase driver | dynamic |
+| lvl_up, chop_drv | level shifters to VDD (CHOP, FSEL, RSTN), break-before-make phase driver | dynamic |
 | chop_ctrl | glitch-free clock select, FSEL synchronised to the selected clock | < 1 uA |
 
 Each leaf is one SPICE file in `spice/`, with the reason for each size beside
 the device. The parents `fc_stage`, `amp`, `clocking`, `gmc_lpf` and
-`chopamp` only connect leaves. The kit's sg13_hv subcircuit computes the
-junction areas from w and ng, because the schematic leaves as, ad, ps and pd
-unset. Wire loads are not yet estimated in the schematic.
+`chopamp` only connect leaves, and `wires.sp` holds the estimated wire loads
+of the nets between blocks (0.1 fF/um on each net's length: 30 fF on each
+chopper phase line, 10 to 20 fF on the folding and cascode nodes, 50 fF on
+AOUT and REF, 100 fF on each bias line). The kit's sg13_hv subcircuit
+computes the junction areas from w and ng, because the schematic leaves as,
+ad, ps and pd unset.
+
+While RSTN is low, chop_drv's non-overlap loop is opened, so the phases
+follow CHOP through plain inverter chains and can overlap by a few
+nanoseconds at each edge. The break-before-make gap of about 9 ns holds once
+RSTN is high.
+
+## Layout
+
+The first stage and both choppers are drawn by `layout/core.tcl`, one Magic
+script that places the kit's device generators and wires them, and writes
+one GDS for each leaf. Each leaf has its own configuration in `signoff/`
+(kind analog) with one row measured on that leaf alone, and the benches of
+`signoff/chopamp.toml` simulate the five leaves as extracted (capacitance)
+inside the rest of the schematic.
+
+| Leaf | Matching | Area (um2) | DRC | LVS | Row |
+|---|---|---|---|---|---|
+| chop_in | mirrored rows of NMOS and PMOS, equal straps from INP and FB | 119 | 0 | match | on-resistance at most 2 kOhm |
+| fc_pair | four units a device in ABBA over BAAB, dummies at each row end, own N-well on the tail | 8,294 | 0 | match | tail 38 to 42 uA |
+| fc_sink | ABAB fingers with end dummies | 806 | 0 | match | each sink 23.75 to 26.25 uA |
+| chop_out | switches mirrored about the centre, straight and crossed straps of equal length | 45 | 0 | match | on-resistance at most 2 kOhm |
+| fc_load | mirror in AB AB over BA BA with dummies, one straight rhigh | 5,487 | 0 | match | mirror error at most 5 nA |
+
+![Drawn core](doc/img/core.png)
+
+`scripts/kit_rules.py` measures LU.b (every part of an N+ area outside an
+N-well within 20 um of a substrate tie) and the space beside a wide line on
+Metal1 to Metal5 and TopMetal2 on every leaf; it found no violation. Its
+tests in `tests/test_kit_rules.tcl` run it on small layouts that
+`tests/cases/make_rule_cases.py` writes into `build/rule_cases/`.
 
 ## Simulation notes
 
@@ -142,16 +180,24 @@ ngspice process, so `clocking.sp` repeats chop_ctrl's reset pass-through in
 two XSPICE tables, and benches with more than one analysis (noise, loop) set
 `cosim=0`, which ties the RTL outputs low and keeps the pass-through.
 
-The operating point of the whole circuit needs a starting guess: every bench
-sets the signal nodes to VDD/2 and the phase latches of lvl_up and chop_drv
-to the held phase with `.nodeset`, because ngspice's gmin and source stepping
-failed on those latches.
+Every bench starts from ngspice's operating point with RSTN low, which opens
+chop_drv's latch loop (see Design). The solver also needs `rshunt` of
+1 TOhm, because the filter's tails of tens of nA leave nodes it cannot
+steer, and a starting guess (`benches/start_guess.inc`) with the signal
+nodes at VDD/2, the phase latches in the held phase and the bias generator
+at its powered point. Each chopping bench checks that REF sits within 10 mV
+of VDD/2 and AOUT - REF and FOUT - REF within 5 mV at t = 0, and that FOUT -
+REF drifts by less than 0.1 mV across its window once a tone, its harmonics
+and the chop ripple are fitted out; it prints no figure otherwise.
 
-The measurement scripts in `scripts/` are Tcl: `noise_split.tcl` refers each
-device's output noise to the input at its own frequency, `chop_average.tcl`
-averages over whole chop periods and `fourier.tcl` takes one Fourier
-coefficient over whole periods. Their tests are in `tests/test_scripts.tcl`,
-with inputs in `tests/cases/` made by `tests/cases/make_cases.tcl`.
+The loop bench breaks the loop at AOUT, between out_ab and fb_net, where
+every feedback path leaves, and `scripts/loop_margin.tcl` forms the loop gain
+from Tian's two injections. The other measurement scripts are Tcl as well:
+`noise_split.tcl` refers each device's output noise to the input at its own
+frequency, `chop_average.tcl` averages over whole chop periods (or takes the
+peak-to-peak span) and `fourier.tcl` takes one Fourier coefficient over whole
+periods. Their tests are in `tests/test_scripts.tcl`, with inputs in
+`tests/cases/` made by `tests/cases/make_cases.tcl`.
 
 The design review's findings and where each is covered are in
 `doc/design_review.rst`; the design failures met so far are in
