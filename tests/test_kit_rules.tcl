@@ -2,8 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root build rule_cases]
-set passed 0
-set failed 0
+source [file join [file dirname [info script]] check.tcl]
 
 # Write the test layouts
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
@@ -28,17 +27,6 @@ proc count {output rule} {
 
 proc violations {output rule} {
     return [llength [regexp -all -inline -line "^violation [string map {. \\.} $rule] .*$" $output]]
-}
-
-proc check {label ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass: $label"
-    } else {
-        incr failed
-        puts "FAIL: $label ($detail)"
-    }
 }
 
 # Check that a case is clean

@@ -2,8 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
+source [file join [file dirname [info script]] check.tcl]
 
 # Run a script, returning {exit_code output}
 proc run {script arguments {mode ""}} {
@@ -18,17 +17,6 @@ proc run {script arguments {mode ""}} {
 proc figure {output name} {
     if {[regexp -line "^$name = (\\S+)$" $output -> value]} { return $value }
     return ""
-}
-
-proc check {label ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass: $label"
-    } else {
-        incr failed
-        puts "FAIL: $label ($detail)"
-    }
 }
 
 proc near {value expected tolerance} {

@@ -26,40 +26,57 @@ with a 350 Hz filter corner (ECG) or a 10 kHz chop with a 1 kHz corner (EMG).
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from
-one `signoff run signoff/chopamp.toml` of the committed design, whose run for
-each figure is named by its bench and its corner. ECG is mode 0 and EMG is
-mode 1.
-The noise of a clocked circuit is an estimate from .noise with the choppers
-held in one phase, since ngspice has no periodic noise analysis.
+Every figure below comes from `signoff run signoff/chopamp.toml` on the
+committed design, with the five first-stage leaves (chop_in, fc_pair,
+fc_sink, chop_out, fc_load) extracted from `layout/core.tcl` with their
+capacitance and simulated inside the rest of the schematic. Each figure's run
+is named by its bench and corner. ECG is mode 0 and EMG is mode 1. The noise
+of a clocked circuit is an estimate from .noise with the choppers held in one
+phase, since ngspice has no periodic noise analysis.
 
 | Figure | Limit | tt, ECG | tt, EMG | ss_cold, ECG | ss_cold, EMG | ff_hot, ECG | ff_hot, EMG | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Input noise at 10 Hz (nV/rtHz, estimate from .noise) | at most 80 | 35.9 | 34.4 | no operating point | 33.0 | 38.8 | 37.3 | noise |
-| Filter noise at 10 Hz, referred to INP (nV/rtHz) | reported | 133 | 88 | no operating point | 91 | 120 | 84 | noise |
-| Filter offset, referred to INP (uV, nominal) | reported | 23.4 | 13.8 | no operating point | 10.0 | 29.0 | 14.2 | noise |
-| Closed-loop gain at AOUT, 5 mV at 100 Hz (V/V) | 9.8 to 10.2 | 10.000 | 10.000 | no operating point | 10.000 | 9.999 | 9.999 | gain |
-| Gain to FOUT at 100 Hz (V/V) | 9.5 to 10.5 | 10.096 | 10.021 | no operating point | 10.039 | 10.056 | 10.007 | gain |
-| 100 Hz tone leak at FOUT (%) | at most 1 | 0.0006 | 0.35 | 3.97 | 0.35 | 0.0003 | 0.29 | tone |
-| Chopping ripple at FOUT (mVpp) | at most 1 | 0.34 | 0.34 | 1.45 | 0.24 | 0.55 | 0.54 | ripple |
-| Gain at the filter corner (V/V) | 6.31 to 7.94, tt only | 7.09 | 7.15 | | | | | corner |
+| Input noise at 10 Hz ahead of the filter (nV/rtHz, estimate from .noise) | at most 80 | 35.9 | 34.4 | 34.5 | 33.0 | 38.7 | 37.2 | noise |
+| Noise at FOUT at 10 Hz, referred to INP (nV/rtHz, estimate from .noise) | reported | 133 | 88 | 145 | 91 | 120 | 84 | noise |
+| Filter offset, referred to INP (uV, nominal) | reported | 23.7 | 13.5 | 16.7 | 9.4 | 29.3 | 13.9 | noise |
+| Closed-loop gain at AOUT, 5 mV at 100 Hz (V/V) | 9.8 to 10.2 | 10.000 | 10.000 | 10.000 | 10.000 | 9.9995 | 9.9995 | gain |
+| Gain to FOUT at 100 Hz (V/V) | 9.5 to 10.5 | 10.096 | 10.020 | 10.030 | 10.039 | 10.055 | 10.007 | gain |
+| 100 Hz tone leak at FOUT (%) | at most 1 | 0.0007 | 0.37 | 0.0023 | 0.41 | 0.0003 | 0.35 | tone |
+| Chopping ripple at FOUT - REF (mVpp) | at most 1 | 0.089 | 0.197 | 0.102 | SS1 | 0.268 | 0.379 | ripple |
+| Gain at the filter corner (V/V) | 6.31 to 7.94, tt only | 7.10 | 7.15 | | | | | corner |
 | Supply current (uA) | at most 230, tt only | 123.5 | 123.6 | | | | | supply |
-| Loop phase margin, worst of both phases and a 1 Ohm to 100 kOhm reference electrode (deg) | at least 55 | 52.5 | | 55.1 | | 48.9 | | loop |
-| Loop crossover at that worst case (kHz) | under a quarter of the mirror pole | 121 | | 87 | | 177 | | loop |
+| Loop phase margin, worst of both phases and a 1 Ohm to 100 kOhm reference electrode (deg) | at least 55 | 68.6 | | 73.2 | | 61.9 | | loop |
+| Loop crossover at that worst case (kHz) | | 168 | | 115 | | 262 | | loop |
+| Closed-loop peaking, signal electrode to AOUT - REF (dB) | | 0.39 | | 0.36 | | 0.57 | | loop |
 | REF buffer phase margin, worst electrode (deg) | at least 55 | 73.0 | | 77.1 | | 67.3 | | refloop |
 | Bias settling after VDD reaches 90 % (us) | at most 100 | 0 | | 0 | | 0 | | startup |
 
-The loop, refloop and startup benches run in ECG mode. The bias is already
-within 5 % of its powered value when VDD reaches 90 % of its ramp, so the
-start-up figure is 0 at every corner. The residual offset (offset bench, 30
-mismatch samples in each mode at tt) is not yet measured in full, because
-some samples stop on a time step; see `signoff/pending`. The gain is 10.000
-at AOUT with a 100 kOhm reference electrode too, and the tone leak stays
-under 0.65 % with the clock duty at either end of its range (runs in
-`doc/runs.rst`).
+The loop is broken at AOUT by Tian's method. The loop, refloop and startup
+benches run in ECG mode. The bias is already within 5 % of its powered value
+when VDD reaches 90 % of its ramp, so the start-up figure is 0 at every
+corner.
 
-Figures outside the specification's limits, and every part not built yet,
-stand in `signoff/pending`, which CI prints.
+The residual offset (offset bench, 30 mismatch samples in each mode at tt,
+every sample finished) has a mean of -16.5 uV and a sigma of 16.2 uV (ECG)
+and 16.4 uV (EMG), so mean +- 3 sigma spans -65.7 to +32.9 uV against the
+limit of 100 uV. The cascode current Ic stays between 4.65 and 5.32 uA over
+the samples. The filter's own offset over the same samples, referred to the
+input, has a sigma of 74 uV (ECG) and 79 uV (EMG); it is reported and is not
+part of the row.
+
+| Drawn leaf | Area (um2) | DRC errors | LVS | Own row, worst of three corners |
+|---|---|---|---|---|
+| chop_in | 119 | 0 | match | on-resistance 1.26 kOhm (at most 2) |
+| fc_pair | 8,294 | 0 | match | tail 39.95 to 40.00 uA (38 to 42) |
+| fc_sink | 806 | 0 | match | sink 24.92 to 24.95 uA (23.75 to 26.25) |
+| chop_out | 45 | 0 | match | on-resistance 0.55 kOhm (at most 2) |
+| fc_load | 5,487 | 0 | match | mirror error 0.59 nA (at most 5) |
+| own rules, LU.b and wide-line space (`make rules`) | | 0 violations on every leaf | | |
+
+Runs recorded outside CI (the crossings of the ranges, 20 mV of DC on INP,
+the clock duty at both ends, a 100 kOhm reference electrode) are in
+`doc/runs.rst`. Figures outside the specification's limits, and every part
+not built yet, stand in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -151,21 +168,20 @@ one GDS for each leaf. Each leaf has its own configuration in `signoff/`
 `signoff/chopamp.toml` simulate the five leaves as extracted (capacitance)
 inside the rest of the schematic.
 
-| Leaf | Matching | Area (um2) | DRC | LVS | Row |
-|---|---|---|---|---|---|
-| chop_in | mirrored rows of NMOS and PMOS, equal straps from INP and FB | 119 | 0 | match | on-resistance at most 2 kOhm |
-| fc_pair | four units a device in ABBA over BAAB, dummies at each row end, own N-well on the tail | 8,294 | 0 | match | tail 38 to 42 uA |
-| fc_sink | ABAB fingers with end dummies | 806 | 0 | match | each sink 23.75 to 26.25 uA |
-| chop_out | switches mirrored about the centre, straight and crossed straps of equal length | 45 | 0 | match | on-resistance at most 2 kOhm |
-| fc_load | mirror in AB AB over BA BA with dummies, one straight rhigh | 5,487 | 0 | match | mirror error at most 5 nA |
+The input pair is placed as four units a device in ABBA over BAAB, with
+dummies at each row end and an N-well of its own on the tail. The sinks are
+interdigitated finger by finger with end dummies, the mirror in AB AB over
+BA BA with dummies, and the chopper switches are mirrored about the leaf's
+centre with straight and crossed straps of equal length.
 
 ![Drawn core](doc/img/core.png)
 
 `scripts/kit_rules.py` measures LU.b (every part of an N+ area outside an
 N-well within 20 um of a substrate tie) and the space beside a wide line on
-Metal1 to Metal5 and TopMetal2 on every leaf; it found no violation. Its
-tests in `tests/test_kit_rules.tcl` run it on small layouts that
-`tests/cases/make_rule_cases.py` writes into `build/rule_cases/`.
+Metal1 to Metal5 and TopMetal2 on every leaf, and counts a P+ area as a tie
+only where it holds a contact. Its tests in `tests/test_kit_rules.tcl` run it
+on small layouts that `tests/cases/make_rule_cases.py` writes into
+`build/rule_cases/`. The picture is drawn by `make layout-png`.
 
 ## Simulation notes
 
