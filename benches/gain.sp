@@ -24,11 +24,14 @@ meas tran inp_dc avg inp_ref from=$&settled to=$&tstop
 let inp_dc_mv = inp_dc * 1000
 echo "inp_dc_mv = $&inp_dc_mv"
 
-linearize v(aout) v(fout) v(ref) v(vdd)
+linearize v(aout) v(fout) v(ref) v(vdd) v(inp)
 let amp = v(aout) - v(ref)
 let out = v(fout) - v(ref)
 let ref_error = v(ref) - v(vdd)/2
+* outputs against ten times the input, which holds the DC that a bench sets
+let amp_error = amp - 10 * (v(inp) - v(ref))
+let out_error = out - 10 * (v(inp) - v(ref))
 set wr_singlescale
 set wr_vecnames
-wrdata gain.txt amp out ref_error
+wrdata gain.txt amp out ref_error amp_error out_error
 .endc

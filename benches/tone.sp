@@ -15,13 +15,16 @@
 .csparam tstop={settle_time + 10m}
 
 .control
-save v(aout) v(fout) v(ref) v(vdd)
+save v(aout) v(fout) v(ref) v(vdd) v(inp)
 tran 5u $&tstop 0 10u
-linearize v(aout) v(fout) v(ref) v(vdd)
+linearize v(aout) v(fout) v(ref) v(vdd) v(inp)
 let amp = v(aout) - v(ref)
 let out = v(fout) - v(ref)
 let ref_error = v(ref) - v(vdd)/2
+* outputs against ten times the input, which holds the DC that a bench sets
+let amp_error = amp - 10 * (v(inp) - v(ref))
+let out_error = out - 10 * (v(inp) - v(ref))
 set wr_singlescale
 set wr_vecnames
-wrdata tone.txt amp out ref_error
+wrdata tone.txt amp out ref_error amp_error out_error
 .endc

@@ -220,3 +220,26 @@ attempts were recorded:
    operating point in about 6 ms at ss_cold in ECG and 2.5 ms in EMG, so the
    gain and tone runs end after one whole 100 Hz period from there, and only
    the measured nodes are saved.
+
+Filter not settled at ss_cold in ECG
+------------------------------------
+
+With 6 ms from the operating point, the gain bench at ss_cold in ECG read a
+drift of -0.22 mV across its window, against 0.1 mV. Two causes were found.
+The filter's second harmonic of the 100 Hz signal (about 0.1 mV) leans a
+fitted line over one period, so the drift check now fits the tone's first
+five harmonics with the line (-0.15 mV was left). The rest was the filter's
+own ringing, which lasts longer with wcs passives at -10 C. The gain, tone
+and corner benches now settle for 9 ms in ECG at 3.0 V, which reads under
+0.01 mV of drift, and 4 ms elsewhere. The EMG ripple window was likewise
+lengthened to 2 ms, because the chop-period means of AOUT wander by about
+30 uV and a 1 ms window read 0.12 mV of drift at tt.
+
+Cascode current probes lost on extraction
+-----------------------------------------
+
+The offset bench read Ic from the cascode devices by name, and the
+extracted fc_load renumbers its devices, so every sample stopped. The bench
+now includes a copy of the first-stage parent, written by
+``scripts/disturb.tcl``, in which 0 V sources carry the cascode currents
+into the folding nodes. The product netlist holds no probe.
