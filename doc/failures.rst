@@ -231,7 +231,9 @@ fitted line over one period, so the drift check now fits the tone's first
 five harmonics with the line (-0.15 mV was left). The rest was the filter's
 own ringing, which lasts longer with wcs passives at -10 C. The gain, tone
 and corner benches now settle for 9 ms in ECG at 3.0 V, which reads under
-0.01 mV of drift, and 4 ms elsewhere. The EMG ripple window was likewise
+0.01 mV of drift. Elsewhere 4 ms first seemed enough, but once the harmonics
+were fitted the gain bench at tt in ECG read -0.106 mV in CI, so ECG settles
+for 6 ms at the other corners. The EMG ripple window was likewise
 lengthened to 2 ms, because the chop-period means of AOUT wander by about
 30 uV and a 1 ms window read 0.12 mV of drift at tt.
 

@@ -160,3 +160,93 @@ at one end and takes from it at the other.
    * - 50.15 %
      - 1 (EMG)
      - 0.069
+
+Offset at the ends of the duty range
+------------------------------------
+
+``make run-offset-duty`` runs the offset bench with both clocks at 49.85 %
+and 50.15 % duty, on the first 10 of the offset row's mismatch samples in
+each mode (the same seeds as the row's samples 1 to 10). Every sample
+finished. The duty error does not move the residual offset, because the
+offset bench has no disturbance at the pair for the duty to leak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Duty
+     - Mode
+     - Mean (uV)
+     - Sigma (uV)
+     - Span (uV)
+   * - 50 % (row's samples 1 to 10)
+     - 0 (ECG)
+     - -19.2
+     -
+     -
+   * - 49.85 %
+     - 0 (ECG)
+     - -19.2
+     - 12.7
+     - -38.8 to -1.9
+   * - 50.15 %
+     - 0 (ECG)
+     - -19.4
+     - 11.7
+     - -35.9 to -3.0
+   * - 50 % (row's samples 1 to 10)
+     - 1 (EMG)
+     - -19.0
+     -
+     -
+   * - 49.85 %
+     - 1 (EMG)
+     - -19.0
+     - 12.8
+     - -38.8 to -1.4
+   * - 50.15 %
+     - 1 (EMG)
+     - -19.0
+     - 11.8
+     - -35.5 to -2.2
+
+20 mV of DC on INP
+------------------
+
+``make run-input-range`` runs the gain and ripple benches with 20 mV of DC
+between the body and INP at ss_cold and ff_hot in both modes. Each bench
+prints the DC it measured at INP - REF beside its figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - INP - REF (mV)
+     - gain.amp (V/V)
+     - gain.out (V/V)
+     - ripple.pp_mv (mVpp)
+   * - ss_cold, ECG
+     - 20.0
+     - 10.000
+     - 10.034
+     - 0.094
+   * - ss_cold, EMG
+     - 20.0
+     - 10.000
+     - 10.038
+     - 0.172
+   * - ff_hot, ECG
+     - 20.0
+     - 9.9995
+     - 10.054
+     - 0.273
+   * - ff_hot, EMG
+     - 20.0
+     - 9.9994
+     - 10.006
+     - 0.380
+
+The gain holds within 0.01 % of its figure without the DC. The first run of
+the gain bench with this DC printed no figure, because its start check
+expected AOUT - REF at 0 V where the intended state is 200 mV. The check now
+holds AOUT - REF and FOUT - REF against ten times INP - REF, and the gain
+figures above come from the run after that change.
