@@ -40,10 +40,10 @@ phase, since ngspice has no periodic noise analysis.
 | Noise at FOUT at 10 Hz, referred to INP (nV/rtHz, estimate from .noise) | reported | 133 | 88 | 145 | 91 | 120 | 84 | noise |
 | Filter offset, referred to INP (uV, nominal) | reported | 23.7 | 13.5 | 16.7 | 9.4 | 29.3 | 13.9 | noise |
 | Closed-loop gain at AOUT, 5 mV at 100 Hz (V/V) | 9.8 to 10.2 | 10.000 | 10.000 | 10.000 | 10.000 | 9.9995 | 9.9995 | gain |
-| Gain to FOUT at 100 Hz (V/V) | 9.5 to 10.5 | 10.096 | 10.020 | 10.030 | 10.039 | 10.055 | 10.007 | gain |
-| 100 Hz tone leak at FOUT (%) | at most 1 | 0.0007 | 0.37 | 0.0023 | 0.41 | 0.0003 | 0.35 | tone |
-| Chopping ripple at FOUT - REF (mVpp) | at most 1 | 0.089 | 0.197 | 0.102 | SS1 | 0.268 | 0.379 | ripple |
-| Gain at the filter corner (V/V) | 6.31 to 7.94, tt only | 7.10 | 7.15 | | | | | corner |
+| Gain to FOUT at 100 Hz (V/V) | 9.5 to 10.5 | 10.095 | 10.020 | 10.030 | 10.039 | 10.055 | 10.007 | gain |
+| 100 Hz tone leak at FOUT (%) | at most 1 | 0.0006 | 0.37 | 0.0023 | 0.41 | 0.0003 | 0.35 | tone |
+| Chopping ripple at FOUT - REF (mVpp) | at most 1 | 0.089 | 0.197 | 0.102 | 0.180 | 0.268 | 0.379 | ripple |
+| Gain at the filter corner (V/V) | 6.31 to 7.94, tt only | 7.09 | 7.15 | | | | | corner |
 | Supply current (uA) | at most 230, tt only | 123.5 | 123.6 | | | | | supply |
 | Loop phase margin, worst of both phases and a 1 Ohm to 100 kOhm reference electrode (deg) | at least 55 | 68.6 | | 73.2 | | 61.9 | | loop |
 | Loop crossover at that worst case (kHz) | | 168 | | 115 | | 262 | | loop |
@@ -59,7 +59,8 @@ corner.
 The residual offset (offset bench, 30 mismatch samples in each mode at tt,
 every sample finished) has a mean of -16.5 uV and a sigma of 16.2 uV (ECG)
 and 16.4 uV (EMG), so mean +- 3 sigma spans -65.7 to +32.9 uV against the
-limit of 100 uV. The cascode current Ic stays between 4.65 and 5.32 uA over
+limit of 100 uV (signoff's 3-sigma figure is 31.9 uV in ECG and 32.9 uV in
+EMG). The cascode current Ic stays between 4.65 and 5.32 uA over
 the samples. The filter's own offset over the same samples, referred to the
 input, has a sigma of 74 uV (ECG) and 79 uV (EMG); it is reported and is not
 part of the row.
@@ -126,7 +127,23 @@ off.
 | `make layout-png` | redraws `doc/img/core.png` from the drawn core |
 
 `.ci/run` installs the Debian packages that the build uses, runs `make test`
-and prints `signoff/pending`.
+and prints `signoff/pending`. A whole CI run on a clean clone with an empty
+HOME took 1423 s (24 minutes) on 8 cores and 162 CPU-minutes of simulation,
+and ended with SIGNOFF PASS for the five drawn leaves and SIGNOFF OPEN for
+chopamp, whose open rows all stand in `signoff/pending`.
+
+| Bench | Run time of one transient at tt, ECG and EMG (s, eight runs sharing 8 cores) |
+|---|---|
+| gain | 348, 595 |
+| tone | 318, 575 |
+| ripple | 161, 186 |
+| corner | 226, 233 |
+| offset | 32 a sample |
+| supply | 24, 53 |
+| noise, loop | 17 (.noise), 90 (.ac, all cases) |
+
+The gain and tone runs miss the 3 minutes that a transient is allowed; see
+`signoff/pending`.
 
 ## Design
 
