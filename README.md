@@ -101,7 +101,8 @@ Both clocks must keep running through a change of MODE. The old clock is
 released on its own edge before the new one is enabled, so a stopped old
 clock would hold CHOP at one level. If the SoC stops the old clock, RSTN must
 be pulsed low after the change. While RSTN is low, CHOP follows the selected
-clock directly and FSEL follows MODE.
+clock directly, FSEL follows MODE, and the chopper phases lose their
+break-before-make gap (see Design).
 
 REF is specified for a reference electrode of 0 to 100 kOhm to a body of
 200 pF, with up to 20 pF on the pin itself. No feedback current flows in
