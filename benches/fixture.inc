@@ -20,6 +20,10 @@ rmode mode_s mode 1k
 vrstn rstn_s 0 pwl(0 0 40u 0 40.01u {vddd})
 rrstn rstn_s rstn 1k
 
+* settling of the filter from the operating point, for the benches that
+* wait for it: 9 ms (ECG) and 2.5 ms (EMG) at 3.0 V, where the slow corner
+* lies, and 6 ms and 2 ms elsewhere
+.param settle_time={vdd < 3.15 ? (mode ? 2.5m : 9m) : (mode ? 2m : 6m)}
 
 * start from phase 2, which the clocks hold at t = 0
 .param phase=0

@@ -8,9 +8,6 @@
 .include spice/gmc_lpf.sp
 .include benches/fixture.inc
 
-* the filter settles from the operating point in 9 ms (ECG) and 2.5 ms (EMG)
-* at 3.0 V, where the slow corner lies, and in 6 ms and 2 ms elsewhere
-.param settle_time={vdd < 3.15 ? (mode ? 2.5m : 9m) : (mode ? 2m : 6m)}
 .csparam settled={settle_time}
 .csparam tstop={settle_time + 10m}
 

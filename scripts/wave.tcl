@@ -156,9 +156,8 @@ proc wave::period_means {times values index period} {
 # A tone at frequency (none for 0), its harmonics up to the fifth and the mean
 # are fitted with the line, so whole periods of a signal do not read as
 # drift: over one period a lone harmonic k leans a line by 1.9/k of its
-# amplitude. With a chop period the
-# values are first averaged over whole chop periods, so the ripple does not
-# either.
+# amplitude. With a chop period the values are first averaged over whole chop
+# periods, so the ripple does not read as drift either.
 proc wave::drift {times values index frequency {period 0}} {
     set window [expr {[lindex $times end] - [lindex $times $index]}]
     if {$period > 0} {
