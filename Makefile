@@ -5,7 +5,7 @@ CONFIG   := signoff/chopamp.toml
 BENCHES  := noise loop refloop gain tone ripple corner offset supply startup
 GENERATED := build/chop_ctrl.vvp build/fc_stage_disturbed.sp build/fc_stage_probed.sp
 
-.PHONY: all build typical test test-scripts signoff clean run-electrode run-duty run-crossings run-input-range run-offset-duty
+.PHONY: all build typical test test-scripts test-flow signoff clean run-model-records plots run-electrode run-duty run-crossings run-input-range run-offset-duty
 
 all: typical
 
@@ -28,6 +28,15 @@ typical: build
 	done
 
 # Recorded runs outside CI
+# Long records on the model, fitted at tt, with the noise bench's densities
+run-model-records: build
+	$(SIGNOFF) sim $(CONFIG) model noise --corner tt --at mode=0,1 --out build/runs/model_records/sim
+	tclsh scripts/model_records.tcl build/runs/model_records | tee build/runs/model_records/records.log
+
+# Datasheet plots from those runs, drawn by gnuplot (Debian's gnuplot-nox)
+plots:
+	tclsh scripts/datasheet_plots.tcl build/runs/model_records
+
 run-electrode: build
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --at mode=0,1 --at ref_electrode=100k
 
@@ -52,6 +61,10 @@ run-input-range: build
 
 test-scripts:
 	tclsh tests/test_scripts.tcl
+	tclsh tests/test_records.tcl
+
+test-flow:
+	tclsh tests/test_flow.tcl
 
 # Sign off every configuration, then list what is still open
 signoff: build
@@ -61,7 +74,7 @@ signoff: build
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: build test-scripts test-logic test-rules rules signoff
+test: build test-scripts test-flow test-logic test-rules rules signoff
 
 clean:
 	rm -rf build

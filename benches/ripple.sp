@@ -1,6 +1,6 @@
 * Chopping ripple at FOUT
 .param cosim=1 sig_dc=0 sig_amp=0 sig_freq=100 duty=0.5 ref_electrode=10k supply_start=1
-.param dist_dc=1m dist_amp=0 dist_freq=100
+.param dist_dc=1m dist_amp=0 dist_freq=100 dist_ac=0
 .include spice/chopamp.sp
 .include spice/wires.sp
 .include spice/amp.sp

@@ -245,3 +245,33 @@ extracted fc_load renumbers its devices, so every sample stopped. The bench
 now includes a copy of the first-stage parent, written by
 ``scripts/disturb.tcl``, in which 0 V sources carry the cascode currents
 into the folding nodes. The product netlist holds no probe.
+
+Model ripple off by 4.5 dB with a plain biquad
+----------------------------------------------
+
+The first model filter was a biquad whose corner and Q were read from the
+block run's -90 degree point. At tt in ECG the model gave 0.149 mVpp of
+ripple at FOUT against 0.089 mVpp from the transistors, 4.5 dB apart, and
+6.7 dB in EMG. The block run showed why: above 2 kHz the gm-C filter falls
+faster than a biquad (0.0031 against 0.0058 at 4 kHz in ECG), because the
+OTA mirrors add a third pole near 2.5 kHz, and above 10 kHz it flattens at
+about -46 dB with an inverted phase, because the OTA inputs feed AOUT
+through to FOUT. The model now carries that pole and a high-passed share of
+AOUT, fitted to the sweep above twice the corner, and the corner and Q are
+read with the pole taken out. The fit holds the sweep within 2 % up to
+4 kHz and 10 % up to 40 kHz.
+
+Model ripple compared over the whole window
+-------------------------------------------
+
+With the filter fitted, the per-period ripple agreed within 1 dB, but the
+model bench still read 6.7 dB at tt in EMG on the span of the whole window
+(0.197 mVpp from the transistors, 0.086 mVpp from the model). A 12 ms run
+at tt in EMG showed why: the transistors' chop-period mean of FOUT - REF
+steps by 0.03 to 0.1 mV at random times (near 2.5, 8.1 and 10.8 ms), while
+each period's own span stays between 0.070 and 0.081 mVpp. These steps are
+no chopping ripple, and the model has nothing that makes them. The model
+bench therefore compares the mean span of each chop period (``-statistic
+period_pp`` of ``scripts/chop_average.tcl``) and prints the span of the
+whole window beside it. The ripple row keeps the span of the whole window,
+which includes the steps.

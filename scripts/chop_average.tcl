@@ -2,7 +2,8 @@
 #
 # Averages each named vector over the largest whole number of chop periods
 # that fits between -from and the end of the run, or takes its peak-to-peak
-# span there with -statistic pp, and prints it times its scale. Usage:
+# span there with -statistic pp, or the mean of each chop period's own span
+# with -statistic period_pp, and prints it times its scale. Usage:
 #   tclsh scripts/chop_average.tcl -file offset.txt -period 250u,100u -from 1m \
 #       -figure vos_uv:amp:1e5
 
@@ -27,10 +28,29 @@ proc chop_average::span {values index} {
     expr {[tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}
 }
 
+# Return the mean of the peak-to-peak spans of each whole period from index on
+# A sample on a boundary opens the next period, so the last one is left out.
+proc chop_average::period_span {times values index count period} {
+    set start [lindex $times $index]
+    set spans {}
+    for {set k 0} {$k < $count} {incr k} { lappend spans {} }
+    for {set i $index} {$i < [llength $times]} {incr i} {
+        set k [expr {int(floor(([lindex $times $i] - $start) / $period + 1e-6))}]
+        if {$k >= $count} { break }
+        lset spans $k [concat [lindex $spans $k] [lindex $values $i]]
+    }
+    set total 0.0
+    foreach window $spans {
+        if {[llength $window] < 2} { error "a chop period holds fewer than two samples" }
+        set total [expr {$total + [tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}]
+    }
+    return [expr {$total / $count}]
+}
+
 proc chop_average::main {argv} {
     set options [wave::options $argv {-file "" -period "" -from 0 -dir "" -statistic mean}]
     set statistic [dict get $options -statistic]
-    if {$statistic ni {mean pp}} { error "-statistic '$statistic' is neither mean nor pp" }
+    if {$statistic ni {mean pp period_pp}} { error "-statistic '$statistic' is not mean, pp or period_pp" }
     set path [file join [dict get $options -dir] [dict get $options -file]]
     set period [wave::seconds [wave::by_mode [dict get $options -period]]]
     set from [wave::seconds [wave::by_mode [dict get $options -from]]]
@@ -44,8 +64,10 @@ proc chop_average::main {argv} {
         set values [wave::column $table $vector $path]
         if {$statistic eq "mean"} {
             set value [mean $times $values $index]
-        } else {
+        } elseif {$statistic eq "pp"} {
             set value [span $values $index]
+        } else {
+            set value [period_span $times $values $index $count $period]
         }
         puts [format "%s = %.6g" $name [expr {$value * $scale}]]
     }

@@ -5,7 +5,7 @@
 # or with "probe" a copy in which 0 V sources (vic1, vic2) carry the cascode
 # currents from fc_load into the folding nodes, for the offset bench. The
 # disturbance takes its value from the bench's parameters dist_dc, dist_amp
-# and dist_freq. Usage:
+# and dist_freq, and its AC value from dist_ac. Usage:
 #   tclsh scripts/disturb.tcl spice/fc_stage.sp build/fc_stage_disturbed.sp
 #   tclsh scripts/disturb.tcl spice/fc_stage.sp build/fc_stage_probed.sp probe
 
@@ -21,7 +21,7 @@ proc disturb {source target {kind disturb}} {
             error "$source: expected one xpair instance with its first gate on g1"
         }
         regsub $pattern $text {\1g1_dist\2} text
-        set lines "vdist g1_dist g1 dc {dist_dc} sin({dist_dc} {dist_amp} {dist_freq})"
+        set lines "vdist g1_dist g1 dc {dist_dc} ac {dist_ac} sin({dist_dc} {dist_amp} {dist_freq})"
     } elseif {$kind eq "probe"} {
         # Move the load's cascode sources behind the probes
         set pattern {(?n)^(xload\s+)c1 c2(\s)}

@@ -124,8 +124,35 @@ lassign [run fourier.tcl [concat $settle -file settle_good.txt -drift out:0.1m:1
 check "a garbled drift check fails" [expr {$code != 0}] $output
 lassign [run chop_average.tcl [list -dir $cases -file square_offset.txt -statistic pp -period 250u -from 1m -figure pp_mv:amp:1000 -drift amp:0.1m:0:250u]] code output
 check "a 20 mV square reads 20 mVpp" [expr {$code == 0 && [near [figure $output pp_mv] 20.0 0.01]}] $output
+lassign [run chop_average.tcl [list -dir $cases -file square_steps.txt -statistic pp -period 250u -from 0 -figure pp_mv:amp:1000]] code output
+check "a 2 mV square stepping by 0.5 mV spans 3.5 mVpp" [expr {$code == 0 && [near [figure $output pp_mv] 3.5 0.01]}] $output
+lassign [run chop_average.tcl [list -dir $cases -file square_steps.txt -statistic period_pp -period 250u -from 0 -figure pp_mv:amp:1000]] code output
+check "the same square reads 2 mVpp in each chop period" [expr {$code == 0 && [near [figure $output pp_mv] 2.0 0.01]}] $output
+lassign [run chop_average.tcl [list -dir $cases -file square_offset.txt -statistic period_pp -period 250u -from 1m -figure pp_mv:amp:1000]] code output
+check "a 20 mV square reads 20 mVpp a chop period" [expr {$code == 0 && [near [figure $output pp_mv] 20.0 0.01]}] $output
+lassign [run chop_average.tcl [list -dir $cases -file garbled_wave.txt -statistic period_pp -period 250u -figure pp_mv:amp:1000]] code output
+check "a garbled file fails the per-period span" [expr {$code != 0 && [figure $output pp_mv] eq ""}] $output
 lassign [run chop_average.tcl [list -dir $cases -file square_offset.txt -statistic rms -period 250u -figure pp_mv:amp:1000]] code output
 check "an unknown statistic fails" [expr {$code != 0 && [figure $output pp_mv] eq ""}] $output
+
+puts "testing model_fit.tcl"
+set models [file join $cases model]
+lassign [run model_fit.tcl [list [file join $models good]]] code output
+check "a loop gain of 1000 over 50 in the first stage gives 200 after it" [expr {$code == 0 && [near [figure $output OUTPUT_GAIN] 200 2]}] $output
+check "the first stage reads 50" [near [figure $output STAGE_GAIN] 50 0.5] $output
+check "the poles read 100 Hz and 150 kHz" [expr {[near [figure $output POLE1_HZ] 100 2] && [near [figure $output POLE2_HZ] 150e3 3e3]}] $output
+check "the feedback factor reads 0.1" [near [figure $output BETA] 0.1 0.001] $output
+check "the corners read 350 Hz and 1 kHz" [expr {[near [figure $output FILTER_HZ_0] 350 3.5] && [near [figure $output FILTER_HZ_1] 1000 10]}] $output
+check "the Q reads 0.8 and 0.9" [expr {[near [figure $output FILTER_Q_0] 0.8 0.01] && [near [figure $output FILTER_Q_1] 0.9 0.01]}] $output
+check "the third poles read 3 kHz and 5 kHz" [expr {[near [figure $output FILTER_POLE_HZ_0] 3e3 60] && [near [figure $output FILTER_POLE_HZ_1] 5e3 100]}] $output
+check "the feedthrough reads -0.005 above 40 kHz" [expr {[near [figure $output FEED_0] -0.005 0.0002] && [near [figure $output FEED_HZ_0] 40e3 2e3]}] $output
+check "the pair's sign with CHOP high reads negative" [expr {[figure $output PAIR_SIGN] == -1}] $output
+check "the held phases split into 15.0 uV at the pair and 5 uV after" [expr {[near [figure $output VOS_PAIR] 15.015e-6 0.1e-6] && [near [figure $output VOS_OUT] 5e-6 0.1e-6]}] $output
+foreach {name what} {same_sign "a pair transfer that keeps its sign" stuck "a chop phase that did not change"
+                     inverted "an inverting filter" garbled "a garbled block log" missing "a missing folder"} {
+    lassign [run model_fit.tcl [list [file join $models $name]]] code output
+    check "$what fails" [expr {$code != 0 && [figure $output BETA] eq ""}] $output
+}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

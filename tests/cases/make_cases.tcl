@@ -34,6 +34,16 @@ for {set i 0} {$i <= 2000} {incr i} {
 }
 table square_offset.txt {time amp} $rows
 
+# Square of +-1 mV at 4 kHz whose mean steps up by 0.5 mV every 2 ms: its
+# span over 6 ms is 3.5 mV, while each chop period spans 2 mV
+set rows {}
+for {set i 0} {$i <= 6000} {incr i} {
+    set t [expr {$i * 1e-6}]
+    set square [expr {fmod($t + 1e-9, 250e-6) < 125e-6 ? 1e-3 : -1e-3}]
+    lappend rows [list $t [expr {$square + 0.5e-3 * floor(($t + 1e-9) / 2e-3)}]]
+}
+table square_steps.txt {time amp} $rows
+
 # A table with a broken row
 set channel [open garbled_wave.txt w]
 puts $channel "time amp"
@@ -195,3 +205,79 @@ settle_case settle_good.txt 0 1e-3
 settle_case settle_rising.txt 0.5e-3 1e-3
 settle_case settle_falling.txt -0.5e-3 1e-3
 settle_case settle_bad_start.txt 0 -0.71
+
+# Block results for the model's fit
+# The loop is tian_case's with a loop gain of 1000 and poles at 100 Hz and
+# 150 kHz, with a first stage of 50 behind the first pole. The closed loop is
+# 10 with a 80 kHz pole and a feedback factor of 0.1. The filters are biquads
+# of 350 Hz (Q 0.8) and 1 kHz (Q 0.9) at a gain of 0.99, behind a third pole
+# of 3 kHz and 5 kHz, plus -0.005 of AOUT high-passed at 40 kHz.
+proc model_loop {dir} {
+    file mkdir $dir
+    tian_case $dir/blocks_i.txt 2000 100 150e3 0 1
+    tian_case $dir/blocks_v.txt 2000 100 150e3 1 0
+    set channel [open $dir/blocks_v.txt r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set f [lindex $line 0]
+        set norm [expr {1.0 + ($f / 100.0) ** 2}]
+        lappend rows [concat $line [expr {50.0 / $norm}] [expr {-50.0 * $f / 100.0 / $norm}]]
+    }
+    table $dir/blocks_v.txt {frequency vr vi ir ii stage_r stage_i} $rows
+}
+proc model_closed {path corner quality pole sign} {
+    set rows {}
+    for {set k 0} {$k <= 140} {incr k} {
+        set f [expr {10.0 * 10 ** ($k / 20.0)}]
+        set norm [expr {1.0 + ($f / 80e3) ** 2}]
+        set ar [expr {10.0 / $norm}]
+        set ai [expr {-10.0 * $f / 80e3 / $norm}]
+
+        # biquad times the third pole: 0.99 / ((1 - x^2 + j x/Q) (1 + j f/pole))
+        set x [expr {$f / $corner}]
+        set dr [expr {1.0 - $x * $x}]
+        set di [expr {$x / $quality}]
+        set y [expr {$f / $pole}]
+        set er [expr {$dr - $di * $y}]
+        set ei [expr {$di + $dr * $y}]
+        set enorm [expr {$er * $er + $ei * $ei}]
+        set hr [expr {$sign * 0.99 * $er / $enorm}]
+        set hi [expr {-$sign * 0.99 * $ei / $enorm}]
+
+        # feedthrough: -0.005 j z / (1 + j z), z = f / 40 kHz
+        set z [expr {$f / 40e3}]
+        set hr [expr {$hr - 0.005 * $z * $z / (1.0 + $z * $z)}]
+        set hi [expr {$hi - 0.005 * $z / (1.0 + $z * $z)}]
+        lappend rows [list $f $ar $ai 0.1 0.0 $hr $hi]
+    }
+    table $path {frequency amp_r amp_i beta_r beta_i filter_r filter_i} $rows
+}
+proc model_log {path pair1 ci1} {
+    set channel [open $path w]
+    puts $channel "op_0 ref 1.65 vdd 3.3 aout_mv 0.2 filter_mv 0.3 ci1 0"
+    puts $channel "pair_gain_0 = 9.99"
+    puts $channel "op_1 ref 1.65 vdd 3.3 aout_mv -0.1 filter_mv 0.1 ci1 $ci1"
+    puts $channel "pair_gain_1 = $pair1"
+    puts $channel "fsel_0 0"
+    puts $channel "fsel_1 3.3"
+    close $channel
+}
+foreach {name pair1 ci1 sign} {good -9.99 3.3 1 same_sign 9.99 3.3 1 stuck -9.99 0 1 inverted -9.99 3.3 -1} {
+    model_loop model/$name
+    model_closed model/$name/blocks_closed_0.txt 350 0.8 3e3 $sign
+    model_closed model/$name/blocks_closed_1.txt 1000 0.9 5e3 $sign
+    model_log model/$name/blocks.log $pair1 $ci1
+}
+file mkdir model/garbled
+foreach file {blocks_v.txt blocks_i.txt blocks_closed_0.txt blocks_closed_1.txt} {
+    file copy -force model/good/$file model/garbled/$file
+}
+set channel [open model/good/blocks.log r]
+set text [read $channel]
+close $channel
+set channel [open model/garbled/blocks.log w]
+puts -nonewline $channel [string map {"pair_gain_1 = -9.99" "pair_gain_1 = -9.9x"} $text]
+close $channel
+puts "wrote model"

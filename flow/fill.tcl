@@ -1,0 +1,5 @@
+# Fillers ahead of detailed routing
+
+# Fill every empty site, then check the rows
+filler_placement $::env(FILL_CELLS)
+check_placement

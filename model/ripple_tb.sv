@@ -1,0 +1,80 @@
+// Ripple testbench for the chopamp model
+
+`timescale 1ns / 1ps
+
+module ripple_tb #(
+    parameter real VDD     = 3.3,
+    parameter real VDDD    = 1.2,
+    parameter integer MODE = 0,
+    parameter real DUTY    = 0.5,
+    parameter real DIST_DC = 1.0e-3,
+    parameter real STOP_NS = 8.0e6,
+    parameter real SAMPLE_NS = 5000.0
+);
+
+    real  vdd = VDD;
+    real  vss = 0.0;
+    real  vddd = VDDD;
+    real  inp;
+    real  ref_out, aout, fout;
+    logic clk4k = 1'b0;
+    logic clk10k = 1'b0;
+    logic mode = MODE[0];
+    logic rstn = 1'b0;
+    integer file;
+    integer sample = 0;
+
+    // model parameters come from the bench's generated defparam module
+    chopamp dut (
+        .vdd(vdd), .vss(vss), .vddd(vddd), .inp(inp), .ref_out(ref_out), .aout(aout),
+        .fout(fout), .clk4k(clk4k), .clk10k(clk10k), .mode(mode), .rstn(rstn)
+    );
+
+    // signal electrode at rest on REF, test source at the pair
+    assign inp = ref_out;
+    initial dut.pair_test = DIST_DC;
+
+    // clocks as the transistor fixture starts them, a quarter period late
+    initial begin
+        #(0.25e9 / 4.0e3);
+        forever begin
+            clk4k = 1'b1;
+            #(DUTY * 1.0e9 / 4.0e3);
+            clk4k = 1'b0;
+            #((1.0 - DUTY) * 1.0e9 / 4.0e3);
+        end
+    end
+
+    initial begin
+        #(0.25e9 / 10.0e3);
+        forever begin
+            clk10k = 1'b1;
+            #(DUTY * 1.0e9 / 10.0e3);
+            clk10k = 1'b0;
+            #((1.0 - DUTY) * 1.0e9 / 10.0e3);
+        end
+    end
+
+    // release reset at 40 us
+    initial #40000 rstn = 1'b1;
+
+    // write the outputs against REF, as the transistor bench does
+    initial begin
+        file = $fopen("model_ripple.txt", "w");
+        $fdisplay(file, "time amp out ref_error");
+        #(0.001);
+        forever begin
+            $fdisplay(file, "%.10e %.10e %.10e %.10e", sample * SAMPLE_NS * 1.0e-9,
+                      aout - ref_out, fout - ref_out, ref_out - vdd / 2.0);
+            sample = sample + 1;
+            #(SAMPLE_NS);
+        end
+    end
+
+    initial begin
+        #(STOP_NS + 1.0);
+        $fclose(file);
+        $finish;
+    end
+
+endmodule
