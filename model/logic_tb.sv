@@ -15,15 +15,7 @@ module logic_tb #(
     localparam real SAMPLE_NS  = 10_000.0;
     localparam real TWO_PI     = 6.283185307179586;
 
-    real  vdd = VDD;
-    real  vss = 0.0;
-    real  vddd = VDDD;
-    real  inp;
-    real  ref_out, aout, fout;
-    logic clk4k = 1'b0;
-    logic clk10k = 1'b0;
     logic mode = 1'b0;
-    logic rstn = 1'b0;
 
     logic run4k = 1'b1;
     logic run10k = 1'b1;
@@ -34,11 +26,7 @@ module logic_tb #(
     real  amplitudes[$];
     real  period_ends[$];
 
-    // model parameters come from the bench's generated defparam module
-    chopamp dut (
-        .vdd(vdd), .vss(vss), .vddd(vddd), .inp(inp), .ref_out(ref_out), .aout(aout),
-        .fout(fout), .clk4k(clk4k), .clk10k(clk10k), .mode(mode), .rstn(rstn)
-    );
+    `include "testbench.svh"
 
     // 5 mV at 100 Hz on the signal electrode
     always begin

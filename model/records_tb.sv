@@ -18,16 +18,8 @@ module records_tb #(
     localparam real PI     = 3.141592653589793;
     localparam real BEAT_S = 60.0 / 72.0;
 
-    real  vdd = VDD;
-    real  vss = 0.0;
-    real  vddd = VDDD;
-    real  inp;
     real  signal = 0.0;
-    real  ref_out, aout, fout;
-    logic clk4k = 1'b0;
-    logic clk10k = 1'b0;
     logic mode = MODE[0];
-    logic rstn = 1'b0;
     integer file;
     integer sample = 0;
 
@@ -51,11 +43,7 @@ module records_tb #(
         return AMPLITUDE * total / 30.0;
     endfunction
 
-    // model parameters come from the records' generated defparam module
-    chopamp dut (
-        .vdd(vdd), .vss(vss), .vddd(vddd), .inp(inp), .ref_out(ref_out), .aout(aout),
-        .fout(fout), .clk4k(clk4k), .clk10k(clk10k), .mode(mode), .rstn(rstn)
-    );
+    `include "testbench.svh"
 
     // input on the signal electrode
     always begin

@@ -12,23 +12,11 @@ module ripple_tb #(
     parameter real SAMPLE_NS = 5000.0
 );
 
-    real  vdd = VDD;
-    real  vss = 0.0;
-    real  vddd = VDDD;
-    real  inp;
-    real  ref_out, aout, fout;
-    logic clk4k = 1'b0;
-    logic clk10k = 1'b0;
     logic mode = MODE[0];
-    logic rstn = 1'b0;
     integer file;
     integer sample = 0;
 
-    // model parameters come from the bench's generated defparam module
-    chopamp dut (
-        .vdd(vdd), .vss(vss), .vddd(vddd), .inp(inp), .ref_out(ref_out), .aout(aout),
-        .fout(fout), .clk4k(clk4k), .clk10k(clk10k), .mode(mode), .rstn(rstn)
-    );
+    `include "testbench.svh"
 
     // signal electrode at rest on REF, test source at the pair
     assign inp = ref_out;
@@ -58,21 +46,16 @@ module ripple_tb #(
     // release reset at 40 us
     initial #40000 rstn = 1'b1;
 
-    // write the outputs against REF, as the transistor bench does
+    // write the outputs against REF until the stop time, as the transistor bench does
     initial begin
         file = $fopen("model_ripple.txt", "w");
         $fdisplay(file, "time amp out ref_error");
         #(0.001);
-        forever begin
+        for (sample = 0; sample * SAMPLE_NS <= STOP_NS; sample++) begin
             $fdisplay(file, "%.10e %.10e %.10e %.10e", sample * SAMPLE_NS * 1.0e-9,
                       aout - ref_out, fout - ref_out, ref_out - vdd / 2.0);
-            sample = sample + 1;
             #(SAMPLE_NS);
         end
-    end
-
-    initial begin
-        #(STOP_NS + 1.0);
         $fclose(file);
         $finish;
     end

@@ -106,7 +106,7 @@ plot '$data/filter_0.dat' with lines lw 2 title 'ECG', '$data/filter_1.dat' with
     lassign [loop::gain blocks "" $dir] frequencies magnitudes phases
     set rows {}
     foreach f $frequencies m $magnitudes p $phases {
-        if {$f >= 10} { lappend rows [list $f [expr {20.0 * log10($m)}] $p] }
+        if {$f >= 10 && $f <= 1e7} { lappend rows [list $f [expr {20.0 * log10($m)}] $p] }
     }
     write [file join $data loop.dat] $rows
     puts "plots: loop"

@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] model_bench.tcl]
 namespace eval logic_bench {}
 
 proc logic_bench::main {} {
-    set root $model_bench::root
     set dir [file normalize [model_bench::setting SIGNOFF_DIR]]
 
     # Fit the model at this corner, both filter modes from one run
@@ -19,21 +18,11 @@ proc logic_bench::main {} {
     # Build the testbench on the product RTL and the fitted model
     set generated [file join $dir model_parameters.sv]
     model_bench::defparams $generated logic_tb.dut [dict merge $parameters {STEP_NS 100.0}]
-    set image [file join $dir logic_tb.vvp]
-    puts "logic: iverilog"
-    if {[catch {exec iverilog -g2012 -s logic_tb -s model_parameters -o $image \
-            -Plogic_tb.VDD=[model_bench::setting SIGNOFF_VDD] -Plogic_tb.VDDD=[model_bench::setting SIGNOFF_VDDD] \
-            [file join $root model logic_tb.sv] [file join $root model chopamp.sv] \
-            [file join $root rtl chop_ctrl.sv] $generated} message]} {
-        error "iverilog failed: $message"
-    }
-
-    # Run it, echoing each check as it comes
-    puts "logic: vvp"
+    puts "logic: iverilog and vvp"
+    model_bench::icarus $dir logic_tb $generated \
+        [list -Plogic_tb.VDD=[model_bench::setting SIGNOFF_VDD] -Plogic_tb.VDDD=[model_bench::setting SIGNOFF_VDDD]] \
+        logic.log
     set log [file join $dir logic.log]
-    if {[catch {exec sh -c "cd '$dir' && vvp -n '$image' > '$log' 2>&1"} message]} {
-        error "vvp failed: $message (see $log)"
-    }
     set channel [open $log r]
     set text [read $channel]
     close $channel

@@ -94,24 +94,30 @@ proc model_bench::defparams {path instance parameters} {
     close $channel
 }
 
+# Compile a testbench with the model, the product RTL and the generated
+# parameters, then run it in dir with its output in log
+proc model_bench::icarus {dir top generated defines log} {
+    variable root
+    set image [file normalize [file join $dir $top.vvp]]
+    set sources [list [file join $root model $top.sv] [file join $root model chopamp.sv] \
+        [file join $root rtl chop_ctrl.sv] $generated]
+    if {[catch {exec iverilog -g2012 -I [file join $root model] -s $top -s model_parameters -o $image {*}$defines {*}$sources} message]} {
+        error "iverilog failed on $top: $message"
+    }
+    if {[catch {exec sh -c "cd '$dir' && vvp -n '$image' > '$log' 2>&1"} message]} {
+        error "vvp failed on $top: $message (see [file join $dir $log])"
+    }
+}
+
 # Run the model's ripple case to the transistors' stop time
 proc model_bench::model_ripple {dir parameters stop} {
-    variable root
     set mode [expr {int(round([setting SIGNOFF_MODE]))}]
     set defines [list -Pripple_tb.VDD=[setting SIGNOFF_VDD] -Pripple_tb.VDDD=[setting SIGNOFF_VDDD] \
         -Pripple_tb.MODE=$mode -Pripple_tb.STOP_NS=[expr {$stop * 1e9}]]
     set generated [file join $dir model_parameters.sv]
     defparams $generated ripple_tb.dut $parameters
-    set image [file normalize [file join $dir ripple_tb.vvp]]
     puts "model: iverilog, then vvp to [format %g $stop] s"
-    if {[catch {exec iverilog -g2012 -s ripple_tb -s model_parameters -o $image {*}$defines \
-            [file join $root model ripple_tb.sv] [file join $root model chopamp.sv] \
-            [file join $root rtl chop_ctrl.sv] $generated} message]} {
-        error "iverilog failed: $message"
-    }
-    if {[catch {exec sh -c "cd '$dir' && vvp -n '$image' > model.log 2>&1"} message]} {
-        error "vvp failed: $message (see [file join $dir model.log])"
-    }
+    icarus $dir ripple_tb $generated $defines model.log
 }
 
 proc model_bench::main {} {

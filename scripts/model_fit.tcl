@@ -89,6 +89,22 @@ proc model_fit::loop {dir} {
         margin_deg $margin stage_gain $stage
 }
 
+# Return the log-interpolated frequency where magnitudes first fall 3 dB below the first
+proc model_fit::fall_3db {frequencies magnitudes what} {
+    set level [expr {[lindex $magnitudes 0] / sqrt(2.0)}]
+    for {set k 1} {$k < [llength $frequencies]} {incr k} {
+        set m0 [lindex $magnitudes $k-1]
+        set m1 [lindex $magnitudes $k]
+        if {$m0 >= $level && $m1 < $level} {
+            set f0 [lindex $frequencies $k-1]
+            set f1 [lindex $frequencies $k]
+            set share [expr {log($m0 / $level) / log($m0 / $m1)}]
+            return [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+        }
+    }
+    error "$what never falls 3 dB"
+}
+
 # Complex helpers on {re im} pairs
 proc model_fit::cmul {a b} {
     lassign $a ar ai
@@ -183,11 +199,7 @@ proc model_fit::closed {path} {
     lassign [response $path beta_r beta_i] - betas
     lassign [response $path amp_r amp_i] frequencies gains
     set gain [lindex $gains 0]
-    set bandwidth ""
-    foreach frequency $frequencies value $gains {
-        if {$value < $gain / sqrt(2.0)} { set bandwidth $frequency; break }
-    }
-    if {$bandwidth eq ""} { error "$path: the closed loop never falls 3 dB" }
+    set bandwidth [fall_3db $frequencies $gains "$path closed loop"]
 
     lassign [response $path filter_r filter_i] - filter_magnitudes filter_phases
     set dc [lindex $filter_magnitudes 0]
@@ -210,6 +222,7 @@ proc model_fit::closed {path} {
     }
     dict create beta [lindex $betas 0] closed_gain $gain closed_bandwidth_hz $bandwidth \
         filter_gain $dc filter_corner_hz $corner filter_q $quality \
+        filter_3db_hz [fall_3db $frequencies $filter_magnitudes "$path filter"] \
         filter_pole_hz [dict get $extra pole_hz] filter_high_hz [dict get $extra high_hz] \
         filter_feed [dict get $extra feed]
 }
@@ -294,7 +307,9 @@ proc model_fit::parameters {dir} {
         check_crossover_hz [dict get $loop crossover_hz] \
         check_margin_deg [dict get $loop margin_deg] \
         check_closed_gain [dict get $ecg closed_gain] \
-        check_closed_bandwidth_hz [dict get $ecg closed_bandwidth_hz]
+        check_closed_bandwidth_hz [dict get $ecg closed_bandwidth_hz] \
+        check_filter_3db_hz_0 [dict get $ecg filter_3db_hz] \
+        check_filter_3db_hz_1 [dict get $emg filter_3db_hz]
 }
 
 # Print the parameters of one folder of block results

@@ -42,21 +42,12 @@ proc model_records::figure {path name} {
 
 # Run records_tb once in its own folder and return its table
 proc model_records::run {dir parameters settings} {
-    variable root
     file mkdir $dir
     set generated [file join $dir model_parameters.sv]
     model_bench::defparams $generated records_tb.dut $parameters
     set defines {}
     dict for {name value} $settings { lappend defines -Precords_tb.$name=$value }
-    set image [file normalize [file join $dir records_tb.vvp]]
-    if {[catch {exec iverilog -g2012 -s records_tb -s model_parameters -o $image {*}$defines \
-            [file join $root model records_tb.sv] [file join $root model chopamp.sv] \
-            [file join $root rtl chop_ctrl.sv] $generated} message]} {
-        error "iverilog failed: $message"
-    }
-    if {[catch {exec sh -c "cd '$dir' && vvp -n '$image' > model.log 2>&1"} message]} {
-        error "vvp failed in $dir: $message"
-    }
+    model_bench::icarus $dir records_tb $generated $defines model.log
     wave::read [file join $dir record.txt]
 }
 
@@ -140,11 +131,11 @@ proc model_records::main {argv} {
         puts [format "noise_%d_observed_uvpp = %.4g" $mode [expr {$pp / 10.0 * 1e6}]]
     }
 
-    # Gain from 0.05 Hz to 5 kHz in each mode, 5 mV sine
+    # Gain from 0.05 Hz to 5 kHz in each mode, 5 mV sine, after 20 ms of settling
     foreach mode {0 1} {
         foreach frequency $gain_frequencies {
             set period [expr {1.0 / $frequency}]
-            set settle [expr {$period < 10e-3 ? 10e-3 : 0.0}]
+            set settle 20e-3
             set count [expr {$period < 10e-3 ? int(ceil(10e-3 / $period)) : 1}]
             set stop [expr {$settle + $count * $period}]
             set step [expr {min(10000.0, 1.0e9 * $period / 200.0)}]

@@ -141,6 +141,7 @@ lassign [run model_fit.tcl [list [file join $models good]]] code output
 check "a loop gain of 1000 over 50 in the first stage gives 200 after it" [expr {$code == 0 && [near [figure $output OUTPUT_GAIN] 200 2]}] $output
 check "the first stage reads 50" [near [figure $output STAGE_GAIN] 50 0.5] $output
 check "the poles read 100 Hz and 150 kHz" [expr {[near [figure $output POLE1_HZ] 100 2] && [near [figure $output POLE2_HZ] 150e3 3e3]}] $output
+check "the closed loop falls 3 dB at 80 kHz" [near [figure $output check_closed_bandwidth_hz] 80e3 2e3] $output
 check "the feedback factor reads 0.1" [near [figure $output BETA] 0.1 0.001] $output
 check "the corners read 350 Hz and 1 kHz" [expr {[near [figure $output FILTER_HZ_0] 350 3.5] && [near [figure $output FILTER_HZ_1] 1000 10]}] $output
 check "the Q reads 0.8 and 0.9" [expr {[near [figure $output FILTER_Q_0] 0.8 0.01] && [near [figure $output FILTER_Q_1] 0.9 0.01]}] $output

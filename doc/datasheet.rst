@@ -1,0 +1,243 @@
+chopamp datasheet
+=================
+
+chopamp is a chopper-stabilized biopotential amplifier for a wearable ECG
+and EMG patch, delivered as hard IP on IHP SG13G2. It amplifies the signal
+between two skin electrodes by 10 with an untrimmed input noise of 33 to
+39 nV/rtHz at 10 Hz, filters the result in a gm-C biquad whose corner is
+350 Hz for ECG or 1 kHz for EMG, and drives the reference electrode from
+its own buffer at VDD/2. It runs from 3.0 to 3.6 V over -10 to 70 C and
+draws 124 uA at 3.3 V.
+
+Block diagram
+-------------
+
+::
+
+   electrode -10k- INP -> chop_in -> fc_pair -> chop_out -> fc_load -> out_ab --+--> AOUT -> gmc_lpf -> FOUT
+                    FB  ->  (CMOS TG)  (PMOS,     (NMOS at    (cascodes,  (class AB, |     (biquad)
+                     ^                  fc_sink)   folding)    mirror)     Rc, Cc)    |
+                     +--------- fb_net: Rf = 72k, Rin = 8k (rhigh) <-----------------+
+                                            Rin -> ref_buf -> REF -10k- reference electrode
+   CLK4K CLK10K MODE RSTN -> chop_ctrl -> buffer -> level shifters -> phase driver -> chopper phases
+   bias_gen (constant gm, start-up) -> every analog block
+
+The input chopper modulates the electrode signal up to the chop frequency
+ahead of the PMOS folded-cascode pair. The output chopper sits at the
+folding nodes and demodulates it back, so the pair's offset and flicker
+noise leave at the chop frequency and are removed by the biquad. The mirror
+load above the output chopper is not chopped and is sized so that its share
+of the input noise stays small. rhigh feedback sets the gain to 10, and the
+class-AB output drives AOUT directly.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - supply of chop_ctrl and of the level shifter inputs
+   * - INP
+     - input
+     - REF +- 20 mV, signal and DC together
+     - signal electrode, through its own electrode resistance
+   * - REF
+     - output
+     - VDD/2
+     - drives the reference electrode, and is the reference of AOUT and FOUT
+   * - AOUT
+     - output
+     - REF + 10 (INP - REF)
+     - amplifier output, up to 20 pF
+   * - FOUT
+     - output
+     - AOUT filtered
+     - biquad capacitor node, at most 2 pF and no DC load
+   * - CLK4K, CLK10K
+     - input
+     - VDDD logic
+     - chop clocks of 4 kHz and 10 kHz, duty 50 % +- 0.15 %
+   * - MODE
+     - input
+     - VDDD logic
+     - 0 for ECG (4 kHz chop, 350 Hz corner), 1 for EMG (10 kHz, 1 kHz)
+   * - RSTN
+     - input
+     - VDDD logic
+     - reset of chop_ctrl, active low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VDD
+     - 3.0 to 3.6 V
+   * - VDDD
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -10 to 70 C
+   * - Reference electrode
+     - 0 to 100 kOhm to a body of 200 pF, with up to 20 pF on REF
+   * - Signal electrode
+     - 10 kOhm as characterized
+   * - AOUT load
+     - up to 20 pF
+   * - FOUT load
+     - up to 2 pF, no DC load
+
+No feedback current flows in either electrode, so the gain does not follow
+the skin contact.
+
+Integration rules
+-----------------
+
+Remove the electrode's DC offset ahead of INP. INP must stay within 20 mV
+of REF, signal and DC together: that is the range that the recorded runs
+(``make run-input-range``) hold every row over, and 20 mV already puts
+AOUT 200 mV away from REF.
+
+Keep the duty of both clocks within 50 % +- 0.15 %. The choppers take the
+selected clock's duty, and a duty error D leaks a disturbance at the pair to
+the output as abs(2D - 1) of its amplified value.
+
+Keep both clocks running through a change of MODE. chop_ctrl releases the
+old clock on its own falling edge before it enables the new one, so a
+stopped old clock would hold CHOP at one level. If the SoC must stop the
+old clock, pulse RSTN low after the change: chopping resumes on the new
+clock at once. While RSTN is low, CHOP follows the selected clock directly,
+FSEL follows MODE, and the chopper phases lose their break-before-make gap
+of about 9 ns.
+
+Allow FOUT to settle after power-up and after a MODE change before you
+use it (see the table below).
+
+Characterization
+----------------
+
+The figures below come from three kinds of run:
+
+- CI: `signoff run signoff/chopamp.toml`, in which the five first-stage
+  leaves (chop_in, fc_pair, fc_sink, chop_out, fc_load) are simulated as
+  extracted from the drawn core with their capacitance, inside the rest of
+  the schematic. This is the extracted core in the tables.
+- Recorded runs outside CI, made by the make targets that
+  ``doc/runs.rst`` names, on the same netlists.
+- The real-number model in ``model/chopamp.sv``, whose parameters the model
+  bench fits to block runs of the same netlists at each corner.
+
+The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -10 C, passives wcs) and
+ff_hot (3.6 V, 70 C, passives bcs). ECG is mode 0 and EMG mode 1. Noise is
+an estimate from .noise with the choppers held in one phase, because
+ngspice has no periodic noise analysis: devices ahead of the output chopper
+count at the chop frequency, and the others at 10 Hz.
+
+.. include:: datasheet_table.rst
+
+The residual offset is taken at tt over 30 mismatch samples in each mode
+(offset bench, CI, extracted core): its mean is -16.5 uV and its sigma is
+16.2 uV in ECG and 16.4 uV in EMG, so mean +- 3 sigma spans -65.7 to
++32.9 uV, against the specification's 100 uV. The filter's own offset over
+the same samples, referred to INP, has a sigma of 74 uV in ECG and 79 uV in
+EMG. It is not part of the offset row, and you should take it into account
+if you use FOUT at DC.
+
+Curves
+------
+
+The curves are drawn by ``make plots`` from the runs of
+``make run-model-records`` at tt, with the drawn core extracted.
+
+.. image:: img/noise.png
+
+The noise estimate ahead of the filter (AOUT) and at FOUT, referred to
+INP, up to half the chop frequency. The chopped devices are taken at the
+chop frequency, so the rise below 10 Hz at AOUT comes from the devices
+after the output chopper and the feedback resistors. At FOUT the filter's
+OTAs add their own noise, and above the corner the curve rises because the
+filter's noise is referred to INP through the filter's falling gain.
+
+.. image:: img/filter.png
+
+The filter's response from AOUT to FOUT in both modes. Above 10 kHz it
+flattens near -46 dB, because the OTA inputs feed AOUT through to FOUT.
+
+.. image:: img/ripple.png
+
+FOUT - REF with 1 mV of DC in series with one gate of the input pair, in
+ECG: the transistors and the model, which the model bench compares at every
+corner.
+
+.. image:: img/loop.png
+
+The loop gain broken at AOUT by Tian's method, ECG phase 0, with a 10 kOhm
+reference electrode.
+
+.. image:: img/core.png
+
+The drawn first stage and choppers, from ``layout/core.tcl``.
+
+Real-number model
+-----------------
+
+``model/chopamp.sv`` has chopamp's pins one to one, with real-valued analog
+pins (the REF pin is ``ref_out``, because ``ref`` is a keyword) and logic
+pins as logic. It instantiates the product's ``rtl/chop_ctrl.sv``, so CHOP
+and FSEL are exactly those of the logic. Its equations follow the circuit:
+
+- the input chopper multiplies INP - FB by CHOP (+-1);
+- the pair adds its offset and any test disturbance behind that chopper;
+- the output chopper multiplies by CHOP again, and the mirror's offset adds
+  after it;
+- the first stage and the class-AB stage each have a gain and a pole, with
+  the feedback factor closing the loop, solved implicitly at each step;
+- the biquad has its corner, Q and gain in each mode, selected by FSEL,
+  with the third pole of the OTA mirrors and the feedthrough of the OTA
+  inputs to FOUT.
+
+.. list-table:: Model parameters and the block run each comes from
+   :header-rows: 1
+
+   * - Parameter
+     - Block run (``benches/model_blocks.sp``)
+   * - STAGE_GAIN, OUTPUT_GAIN
+     - first stage output against the pair's input, and the loop gain over
+       the feedback factor, below the dominant pole
+   * - POLE1_HZ, POLE2_HZ
+     - two poles fitted to the loop gain's DC value, crossover and margin
+       (Tian's method at AOUT)
+   * - BETA
+     - (FB - REF) / (AOUT - REF) in the closed loop
+   * - PAIR_SIGN, VOS_PAIR, VOS_OUT
+     - AOUT in each held chop phase and the sign of the transfer from one
+       pair gate to AOUT
+   * - REF_RATIO
+     - REF over VDD at the operating point
+   * - FILTER_GAIN, FILTER_HZ, FILTER_Q (each mode)
+     - FOUT / AOUT at low frequency and at its -90 degree point, with the
+       third pole taken out
+   * - FILTER_POLE_HZ, FEED_HZ, FEED (each mode)
+     - a search over the filter's sweep above twice its corner
+   * - FILTER_OFFSET
+     - FOUT - AOUT at the operating point
+   * - NOISE_INPUT, NOISE_FILTER
+     - the noise bench's in_nv and filter_nv, taken as white (records only)
+
+The model bench (``scripts/model_bench.tcl``) fits these at each corner and
+mode, runs the transistor ripple case and the model with 1 mV DC at the
+pair, and prints the difference between the two ripples. The parameters of
+each run stand in its ``model_parameters.txt`` and as notes in its log.

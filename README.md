@@ -26,87 +26,37 @@ with a 350 Hz filter corner (ECG) or a 10 kHz chop with a 1 kHz corner (EMG).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/chopamp.toml` on the
-committed design, with the five first-stage leaves (chop_in, fc_pair,
-fc_sink, chop_out, fc_load) extracted from `layout/core.tcl` with their
-capacitance and simulated inside the rest of the schematic. Each figure's run
-is named by its bench and corner. ECG is mode 0 and EMG is mode 1. The noise
-of a clocked circuit is an estimate from .noise with the choppers held in one
-phase, since ngspice has no periodic noise analysis.
+The datasheet, `doc/datasheet.rst`, is the user guide for integration: pins,
+operating conditions, integration rules, every figure at every corner and
+mode with its run, the curves and the model. The headline rows are below.
+They come from `signoff run signoff/chopamp.toml`, in which the five
+first-stage leaves (chop_in, fc_pair, fc_sink, chop_out, fc_load) are
+simulated as extracted from `layout/core.tcl` with their capacitance, inside
+the rest of the schematic. Noise is an estimate from .noise with the
+choppers held in one phase, since ngspice has no periodic noise analysis.
 
-| Figure | Limit | tt, ECG | tt, EMG | ss_cold, ECG | ss_cold, EMG | ff_hot, ECG | ff_hot, EMG | Bench |
-|---|---|---|---|---|---|---|---|---|
-| Input noise at 10 Hz ahead of the filter (nV/rtHz, estimate from .noise) | at most 80 | 35.9 | 34.4 | 34.5 | 33.0 | 38.7 | 37.2 | noise |
-| Noise at FOUT at 10 Hz, referred to INP (nV/rtHz, estimate from .noise) | reported | 133 | 88 | 145 | 91 | 120 | 84 | noise |
-| Filter offset, referred to INP (uV, nominal) | reported | 23.7 | 13.5 | 16.7 | 9.4 | 29.3 | 13.9 | noise |
-| Closed-loop gain at AOUT, 5 mV at 100 Hz (V/V) | 9.8 to 10.2 | 10.000 | 10.000 | 10.000 | 10.000 | 9.9995 | 9.9995 | gain |
-| Gain to FOUT at 100 Hz (V/V) | 9.5 to 10.5 | 10.095 | 10.020 | 10.030 | 10.039 | 10.055 | 10.007 | gain |
-| 100 Hz tone leak at FOUT (%) | at most 1 | 0.0006 | 0.37 | 0.0023 | 0.41 | 0.0003 | 0.35 | tone |
-| Chopping ripple at FOUT - REF (mVpp) | at most 1 | 0.089 | 0.197 | 0.102 | 0.180 | 0.268 | 0.379 | ripple |
-| Gain at the filter corner (V/V) | 6.31 to 7.94, tt only | 7.09 | 7.15 | | | | | corner |
-| Supply current (uA) | at most 230, tt only | 123.5 | 123.6 | | | | | supply |
-| Loop phase margin, worst of both phases and a 1 Ohm to 100 kOhm reference electrode (deg) | at least 55 | 68.6 | | 73.2 | | 61.9 | | loop |
-| Loop crossover at that worst case (kHz) | | 168 | | 115 | | 262 | | loop |
-| Closed-loop peaking, signal electrode to AOUT - REF (dB) | | 0.39 | | 0.36 | | 0.57 | | loop |
-| REF buffer phase margin, worst electrode (deg) | at least 55 | 73.0 | | 77.1 | | 67.3 | | refloop |
-| Bias settling after VDD reaches 90 % (us) | at most 100 | 0 | | 0 | | 0 | | startup |
+| Row | Limit | Worst over tt, ss_cold and ff_hot, both modes | Bench |
+|---|---|---|---|
+| Input noise at 10 Hz ahead of the filter (nV/rtHz, estimate) | at most 80 | 38.7 (ff_hot, ECG) | noise |
+| 100 Hz tone leak at FOUT (%) | at most 1 | 0.41 (ss_cold, EMG) | tone |
+| Chopping ripple at FOUT (mVpp) | at most 1 | 0.379 (ff_hot, EMG) | ripple |
+| Closed-loop gain error at AOUT (%) | at most 2 | 0.005 | gain |
+| Residual offset, mean +- 3 sigma of 30 samples at tt (uV) | at most 100 | 65.7 | offset |
+| Loop phase margin into 20 pF (deg) | at least 55 | 61.9 (ff_hot) | loop |
+| Supply current at tt (uA) | at most 230 | 123.6 | supply |
+| Model against transistors on ripple at FOUT (dB) | at most 3 | 1.9 (ss_cold, ECG) | model |
+| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | logic |
+| Flow violations, setup and hold slack (ns) | 0, at least 0 | 0, 9.19, 0.116 | flow |
 
-The loop is broken at AOUT by Tian's method. The loop, refloop and startup
-benches run in ECG mode. The bias is already within 5 % of its powered value
-when VDD reaches 90 % of its ramp, so the start-up figure is 0 at every
-corner.
-
-The residual offset (offset bench, 30 mismatch samples in each mode at tt,
-every sample finished) has a mean of -16.5 uV and a sigma of 16.2 uV (ECG)
-and 16.4 uV (EMG), so mean +- 3 sigma spans -65.7 to +32.9 uV against the
-limit of 100 uV (signoff's 3-sigma figure is 31.9 uV in ECG and 32.9 uV in
-EMG). The cascode current Ic stays between 4.65 and 5.32 uA over
-the samples. The filter's own offset over the same samples, referred to the
-input, has a sigma of 74 uV (ECG) and 79 uV (EMG); it is reported and is not
-part of the row.
-
-| Drawn leaf | Area (um2) | DRC errors | LVS | Own row, worst of three corners |
-|---|---|---|---|---|
-| chop_in | 119 | 0 | match | on-resistance 1.26 kOhm (at most 2) |
-| fc_pair | 8,294 | 0 | match | tail 39.95 to 40.00 uA (38 to 42) |
-| fc_sink | 806 | 0 | match | sink 24.92 to 24.95 uA (23.75 to 26.25) |
-| chop_out | 45 | 0 | match | on-resistance 0.55 kOhm (at most 2) |
-| fc_load | 5,487 | 0 | match | mirror error 0.59 nA (at most 5) |
-| own rules, LU.b and wide-line space (`make rules`) | | 0 violations on every leaf | | |
-
-Runs recorded outside CI (the crossings of the ranges, 20 mV of DC on INP,
-the clock duty at both ends, a 100 kOhm reference electrode) are in
-`doc/runs.rst`. Figures outside the specification's limits, and every part
-not built yet, stand in `signoff/pending`, which CI prints.
+The five drawn leaves pass DRC with 0 errors and LVS in their own
+configurations, and the project's rule script finds 0 violations on them.
+Figures outside the specification's limits, and every part not built yet,
+stand in `signoff/pending`, which CI prints.
 
 ## Ports
 
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
-| VDDD | supply | 1.08 to 1.32 V | supply of chop_ctrl and of the level shifter inputs |
-| INP | input | REF +- 20 mV, DC and signal together | signal electrode; electrode DC offset must be removed ahead of it |
-| REF | output | VDD/2 | drives the reference electrode and is the reference of AOUT and FOUT |
-| AOUT | output | REF + 10 (INP - REF) | amplifier output, up to 20 pF |
-| FOUT | output | AOUT filtered | biquad capacitor node, at most 2 pF and no DC load |
-| CLK4K, CLK10K | input | VDDD logic | chop clocks of 4 kHz and 10 kHz, duty 50 % +- 0.15 % |
-| MODE | input | VDDD logic | 0 for ECG (4 kHz chop, 350 Hz corner), 1 for EMG (10 kHz, 1 kHz) |
-| RSTN | input | VDDD logic | reset of chop_ctrl, active low |
-
-The choppers take the selected clock's duty, and a duty error leaks a
-disturbance at the pair to the output as |2D - 1| of its amplified value, so
-the clock duty must stay within 50 % +- 0.15 %.
-
-Both clocks must keep running through a change of MODE. The old clock is
-released on its own edge before the new one is enabled, so a stopped old
-clock would hold CHOP at one level. If the SoC stops the old clock, RSTN must
-be pulsed low after the change. While RSTN is low, CHOP follows the selected
-clock directly, FSEL follows MODE, and the chopper phases lose their
-break-before-make gap (see Design).
-
-REF is specified for a reference electrode of 0 to 100 kOhm to a body of
-200 pF, with up to 20 pF on the pin itself. No feedback current flows in
-either electrode.
+The pins, their levels, the load range of REF and the rules for the clocks,
+MODE and RSTN are given in the datasheet under Pins and Integration rules.
 
 ## Getting started
 
@@ -236,6 +186,45 @@ periods. Their tests are in `tests/test_scripts.tcl`, with inputs in
 The design review's findings and where each is covered are in
 `doc/design_review.rst`; the design failures met so far are in
 `doc/failures.rst`.
+
+## Model, logic and flow
+
+`model/chopamp.sv` is a real-number SystemVerilog model with chopamp's pins,
+real-valued for the analog ones, around the product's `rtl/chop_ctrl.sv`. It
+follows the circuit's equations: the input chopper, the pair with its
+offset behind that chopper, the output chopper, a two-pole amplifier closed
+by the feedback factor, and the biquad of each mode with the OTA mirrors'
+third pole and their input feedthrough to FOUT. `scripts/model_bench.tcl` fits
+its parameters to block runs (`benches/model_blocks.sp`) at each corner and
+mode, runs the transistor ripple case and the model with 1 mV DC at the pair,
+and prints the difference between the two ripples (model bench, model_ripple
+row). The records too long for CI, a 10 s ECG-shaped input, the output noise
+over 0.05 to 150 Hz and the gain from 0.05 Hz to 5 kHz, run on the model
+(`make run-model-records`, results in `doc/runs.rst`).
+
+`model/logic_tb.sv` is the logic's self-checking testbench around chop_ctrl
+and the model, run by `scripts/logic_bench.tcl` with the model fitted at tt.
+It checks the reset pass-through, that CHOP runs at the selected clock and
+FSEL names it, that FSEL changes on a rising edge of its clock, that no CHOP
+pulse is shorter than half a 10 kHz period, that FOUT returns to its steady
+100 Hz amplitude after a MODE change each way with both clocks running, and
+that chopping resumes once RSTN is pulsed after the old clock has stopped.
+The Icarus reset test in `tests/chop_ctrl_reset_tb.sv` fails on any unknown
+output.
+
+`scripts/flow.tcl` runs the PDK's stock OpenROAD flow on chop_ctrl with the
+sg13g2 standard cells (`flow/config.mk`, `flow/chop_ctrl.sdc`) into
+`build/flow/`, at the slow and fast corners with a 5 % derate, and prints the
+routing and antenna violations and the worst setup and hold slack. The SDC
+defines both input clocks and the clocks that the select makes. Two parts of
+chop_ctrl are not timed by it: the MODE latch, whose enable is RSTN and
+carries no clock, and the glitch-free condition of the clock gate, which
+synthesis folds into one AND-OR cell on which OpenSTA infers no gating
+check. The logic bench flags any short CHOP pulse, so the clock gate is
+checked in simulation, and the MODE latch only through the reset and MODE
+sequences that it runs. The SDC finds the mux and
+gate cells by walking back from the registers, so a change in how synthesis
+maps them stops the flow with an error rather than timing a wrong path.
 
 ## References
 
