@@ -146,7 +146,180 @@ an estimate from .noise with the choppers held in one phase, because
 ngspice has no periodic noise analysis: devices ahead of the output chopper
 count at the chop frequency, and the others at 10 Hz.
 
-.. include:: datasheet_table.rst
+.. list-table:: Figures at each corner and mode (the loop, refloop and startup benches run in ECG mode)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt, ECG
+     - tt, EMG
+     - ss_cold, ECG
+     - ss_cold, EMG
+     - ff_hot, ECG
+     - ff_hot, EMG
+     - Run and netlist
+   * - Input noise at 10 Hz ahead of the filter (nV/rtHz, estimate from .noise)
+     - at most 80
+     - 35.9
+     - 34.4
+     - 34.5
+     - 33.0
+     - 38.7
+     - 37.2
+     - noise, CI, extracted core
+   * - Filter's own noise at 10 Hz, referred to INP (nV/rtHz, estimate from .noise)
+     - reported
+     - 133
+     - 88
+     - 145
+     - 91
+     - 120
+     - 84
+     - noise, CI, extracted core
+   * - Noise over 0.05 to 150 Hz, referred to INP (uVpp, 6.6 x rms, estimate)
+     - reported
+     - 11.2
+     - 7.9
+     - 
+     - 
+     - 
+     - 
+     - model records at tt (make run-model-records), model
+   * - Closed-loop gain at AOUT, 5 mV at 100 Hz (V/V)
+     - 9.8 to 10.2
+     - 10.000
+     - 10.000
+     - 10.000
+     - 10.000
+     - 9.9995
+     - 9.9995
+     - gain, CI, extracted core
+   * - Gain to FOUT at 100 Hz (V/V)
+     - 9.5 to 10.5
+     - 10.095
+     - 10.020
+     - 10.030
+     - 10.039
+     - 10.055
+     - 10.007
+     - gain, CI, extracted core
+   * - 100 Hz tone leak at FOUT, 1 mV at the pair (%)
+     - at most 1
+     - 0.0006
+     - 0.37
+     - 0.0023
+     - 0.41
+     - 0.0003
+     - 0.35
+     - tone, CI, extracted core
+   * - Chopping ripple at FOUT over the window, 1 mV DC at the pair (mVpp)
+     - at most 1
+     - 0.089
+     - 0.197
+     - 0.102
+     - 0.180
+     - 0.268
+     - 0.379
+     - ripple, CI, extracted core
+   * - Chopping ripple in each chop period, transistors (mVpp)
+     - 
+     - 0.086
+     - 0.075
+     - 0.071
+     - 0.087
+     - 0.268
+     - 0.229
+     - model, CI, extracted core
+   * - Chopping ripple in each chop period, model (mVpp)
+     - 
+     - 0.090
+     - 0.080
+     - 0.088
+     - 0.093
+     - 0.285
+     - 0.256
+     - model, CI, model fitted to the extracted core
+   * - Model against transistors on ripple (dB)
+     - at most 3
+     - 0.45
+     - 0.52
+     - 1.89
+     - 0.53
+     - 0.54
+     - 0.97
+     - model, CI
+   * - Filter -3 dB frequency (Hz)
+     - 
+     - 351
+     - 1009
+     - 227
+     - 649
+     - 596
+     - 1726
+     - model bench's block runs, CI, extracted core
+   * - Gain at the mode's corner frequency, 350 Hz or 1 kHz (V/V)
+     - 6.31 to 7.94, tt only
+     - 7.09
+     - 7.15
+     - 
+     - 
+     - 
+     - 
+     - corner, CI, extracted core
+   * - Loop phase margin, worst of both phases and a 1 Ohm to 100 kOhm reference electrode (deg)
+     - at least 55
+     - 68.6
+     - 
+     - 73.2
+     - 
+     - 61.9
+     - 
+     - loop, CI, extracted core
+   * - Loop crossover at that worst case (kHz)
+     - 
+     - 168
+     - 
+     - 115
+     - 
+     - 262
+     - 
+     - loop, CI, extracted core
+   * - Closed-loop peaking, signal electrode to AOUT - REF (dB)
+     - 
+     - 0.39
+     - 
+     - 0.36
+     - 
+     - 0.57
+     - 
+     - loop, CI, extracted core
+   * - REF buffer phase margin, worst electrode (deg)
+     - at least 55
+     - 73.0
+     - 
+     - 77.1
+     - 
+     - 67.3
+     - 
+     - refloop, CI, schematic
+   * - Supply current, both supplies (uA)
+     - at most 230, tt only
+     - 123.5
+     - 123.6
+     - 
+     - 
+     - 
+     - 
+     - supply, CI, extracted core
+   * - Bias settling after VDD reaches 90 % of a 1 ms ramp (us)
+     - at most 100
+     - 0
+     - 
+     - 0
+     - 
+     - 0
+     - 
+     - startup, CI, schematic
 
 The residual offset is taken at tt over 30 mismatch samples in each mode
 (offset bench, CI, extracted core): its mean is -16.5 uV and its sigma is

@@ -220,6 +220,13 @@ attempts were recorded:
    operating point in about 6 ms at ss_cold in ECG and 2.5 ms in EMG, so the
    gain and tone runs end after one whole 100 Hz period from there, and only
    the measured nodes are saved.
+4. Once the whole specification was built, the EMG gain run at tt was made
+   again with two tolerances, sharing the machine with other runs. reltol =
+   2e-4 took 480 s and trtol = 20 took 577 s, against about 595 s at the
+   committed settings, and both read the same gain (9.99988 at AOUT, 10.0203
+   at FOUT). The time step is not set by the truncation error, then, but by
+   the breakpoints and events at each chop edge, and 20 % was not worth a
+   looser tolerance on every bench. The settings stay as they are.
 
 Filter not settled at ss_cold in ECG
 ------------------------------------

@@ -62,7 +62,9 @@ MODE and RSTN are given in the datasheet under Pins and Integration rules.
 
 You need ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog
 13, Tcl 8.6, GNU make, Magic, netgen, KLayout with its Python module (found
-through `PYTHON_EXE`) and the IHP SG13G2 PDK under `PDK_ROOT`. The sign-off
+through `PYTHON_EXE`), Yosys and OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME`, and the IHP SG13G2 PDK under `PDK_ROOT`. `make plots` also needs
+gnuplot (Debian's gnuplot-nox), which CI does not use. The sign-off
 tool `signoff` is required as well: it runs the benches at the corners,
 checks the drawn leaves in DRC and LVS, and holds each figure to the
 specification. Its last line is its verdict, and only SIGNOFF PASS is signed
@@ -73,7 +75,9 @@ off.
 | `make` | builds the logic for co-simulation, the disturbed first stage and the drawn core, then runs every bench at tt and prints its figures |
 | `make layout` | draws the five first-stage leaves from `layout/core.tcl` into `build/gds/` |
 | `make rules` | measures LU.b and the wide-line space on the drawn core with `scripts/kit_rules.py` |
-| `make test` | what CI runs: the build, the tests of the measurement scripts and of the rule script, the Icarus reset test of chop_ctrl, the rule script on the core, then `signoff run` on each configuration in `signoff/` |
+| `make test` | what CI runs: the build, the tests of the measurement scripts, of the flow script's parsing and of the rule script, the Icarus reset test of chop_ctrl, the rule script on the core, then `signoff run` on each configuration in `signoff/` |
+| `make run-model-records` | the model and noise benches at tt, then the long records on the model (`doc/runs.rst`) |
+| `make plots` | redraws the datasheet's curves in `doc/img/` from those runs with gnuplot |
 | `make run-crossings`, `make run-input-range`, `make run-offset-duty`, `make run-electrode`, `make run-duty` | runs recorded outside CI in `doc/runs.rst` |
 | `make layout-png` | redraws `doc/img/core.png` from the drawn core |
 
