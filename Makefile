@@ -11,6 +11,7 @@ all: typical
 
 include mk/clocking.mk
 include mk/layout.mk
+include mk/runs.mk
 
 build: $(GENERATED) layout
 
@@ -74,7 +75,7 @@ signoff: build
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: build test-scripts test-flow test-logic test-rules rules signoff
+test: build test-scripts test-valid-time test-flow test-logic test-rules rules signoff
 
 clean:
 	rm -rf build

@@ -4,24 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 source [file join [file dirname [info script]] check.tcl]
 
-# Run a script, returning {exit_code output}
-proc run {script arguments {mode ""}} {
-    global root
-    unset -nocomplain ::env(SIGNOFF_DIR) ::env(SIGNOFF_MODE)
-    if {$mode ne ""} { set ::env(SIGNOFF_MODE) $mode }
-    set code [catch {exec tclsh [file join $root scripts $script] {*}$arguments 2>@1} output]
-    unset -nocomplain ::env(SIGNOFF_MODE)
-    return [list $code $output]
-}
-
-proc figure {output name} {
-    if {[regexp -line "^$name = (\\S+)$" $output -> value]} { return $value }
-    return ""
-}
-
-proc near {value expected tolerance} {
-    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
-}
+interp alias {} run {} run_script
 
 puts "testing fourier.tcl"
 lassign [run fourier.tcl [list -dir $cases -file sine_100hz.txt -freq 100 -from 5m -figure amp:amp:200 -figure out:out:200]] code output

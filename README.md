@@ -183,8 +183,10 @@ every feedback path leaves, and `scripts/loop_margin.tcl` forms the loop gain
 from Tian's two injections. The other measurement scripts are Tcl as well:
 `noise_split.tcl` refers each device's output noise to the input at its own
 frequency, `chop_average.tcl` averages over whole chop periods (or takes the
-peak-to-peak span) and `fourier.tcl` takes one Fourier coefficient over whole
-periods. Their tests are in `tests/test_scripts.tcl`, with inputs in
+peak-to-peak span of the window, or the mean span of each chop period),
+`fourier.tcl` takes one Fourier coefficient over whole periods and
+`model_fit.tcl` turns the model's block runs into its parameters. Their tests
+are in `tests/test_scripts.tcl` and `tests/test_records.tcl`, with inputs in
 `tests/cases/` made by `tests/cases/make_cases.tcl`.
 
 The design review's findings and where each is covered are in
