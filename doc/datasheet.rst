@@ -131,7 +131,7 @@ Characterization
 
 The figures below come from three kinds of run:
 
-- CI: `signoff run signoff/chopamp.toml`, in which the five first-stage
+- CI: ``signoff run signoff/chopamp.toml``, in which the five first-stage
   leaves (chop_in, fc_pair, fc_sink, chop_out, fc_load) are simulated as
   extracted from the drawn core with their capacitance, inside the rest of
   the schematic. This is the extracted core in the tables.
@@ -320,6 +320,77 @@ count at the chop frequency, and the others at 10 Hz.
      - 0
      - 
      - startup, CI, schematic
+   * - Supply rejection at 100 Hz, 30 mV on VDD, at FOUT referred to INP (dB)
+     - 
+     - 57.1
+     - 61.1
+     - 54.7
+     - 60.1
+     - 59.1
+     - 62.0
+     - psrr (make run-psrr), extracted core
+   * - Supply rejection at 1 kHz, the same (dB)
+     - 
+     - 46.2
+     - 43.1
+     - 47.1
+     - 45.8
+     - 44.7
+     - 41.8
+     - psrr (make run-psrr), extracted core
+   * - Input impedance at 10 Hz (GOhm)
+     - 
+     - 53.5
+     - 29.5
+     - 70.6
+     - 21.5
+     - 26.5
+     - not resolved
+     - zin (make run-zin), extracted core
+   * - INP current with INP at REF (pA)
+     - 
+     - 59.7
+     - 42.9
+     - 60.3
+     - 54.0
+     - 56.9
+     - 30.0
+     - zin (make run-zin), extracted core
+   * - Time to a valid FOUT after a 5 ms VDD ramp (ms)
+     - 
+     - 1.75
+     - 0.1
+     - failed
+     - 0.1
+     - 0.75
+     - 0
+     - powerup (make run-powerup), extracted core
+   * - Time to a valid FOUT after a MODE change from this mode, both clocks running (ms)
+     - 
+     - 1.3
+     - 2.75
+     - 1.7
+     - 3.75
+     - 1.1
+     - 2.0
+     - mode_change (make run-mode-change), extracted core
+   * - Time to a valid FOUT after a stopped clock and an RSTN pulse (ms)
+     - 
+     - 0.7
+     - 2.25
+     - 1.1
+     - 3.25
+     - 0.4
+     - 1.5
+     - clock_stop (make run-clock-stop), extracted core
+
+Time to a valid FOUT counts from the end of the ramp, the MODE change or the
+end of the RSTN pulse to the start of the first 10 ms window after which
+every window holds the 100 Hz amplitude within 2 % and the mean within
+0.1 mV. The power-up run at ss_cold in ECG stopped on "timestep too small"
+in ngspice and gives no figure. At ff_hot in EMG the input impedance run did
+not resolve the change of the INP current. ``doc/runs.rst`` gives each
+method and its limits.
 
 The residual offset is taken at tt over 30 mismatch samples in each mode
 (offset bench, CI, extracted core): its mean is -16.5 uV and its sigma is

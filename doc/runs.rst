@@ -250,3 +250,265 @@ the gain bench with this DC printed no figure, because its start check
 expected AOUT - REF at 0 V where the intended state is 200 mV. The check now
 holds AOUT - REF and FOUT - REF against ten times INP - REF, and the gain
 figures above come from the run after that change.
+
+Datasheet runs at the three corners
+-----------------------------------
+
+These runs are made by the targets in ``mk/runs.mk`` (``make run-datasheet``
+runs them all) from the benches of ``runs/datasheet.toml``, at tt, ss_cold
+and ff_hot in both modes. They simulate the five first-stage leaves
+extracted (capacitance) inside the rest of the schematic, as
+``signoff/chopamp.toml`` does. Each bench checks its state at t = 0 and its
+drift as the CI benches do, and prints no figure otherwise. The runs shared
+8 cores with up to ten other runs, so their wall times (up to 80 minutes a
+target) say little about a run's own cost.
+
+Supply rejection (``make run-psrr``) puts 30 mV on VDD at 100 Hz or 1 kHz and
+takes FOUT - REF's component at that frequency over whole periods once the
+filter has settled. The rejection is referred to the input, 20 log10(10 x
+30 mV / output). The AOUT figure takes AOUT - REF in the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rejection (dB)
+     - tt, ECG
+     - tt, EMG
+     - ss_cold, ECG
+     - ss_cold, EMG
+     - ff_hot, ECG
+     - ff_hot, EMG
+   * - FOUT, 100 Hz
+     - 57.1
+     - 61.1
+     - 54.7
+     - 60.1
+     - 59.1
+     - 62.0
+   * - FOUT, 1 kHz
+     - 46.2
+     - 43.1
+     - 47.1
+     - 45.8
+     - 44.7
+     - 41.8
+   * - AOUT, 100 Hz
+     - 64.0
+     - 64.1
+     - 64.1
+     - 64.1
+     - 64.0
+     - 64.0
+   * - AOUT, 1 kHz
+     - 44.0
+     - 44.0
+     - 44.1
+     - 44.1
+     - 44.0
+     - 44.0
+
+At AOUT the supply's share rises tenfold from 100 Hz to 1 kHz and barely
+moves with the corner, as a capacitive path from VDD would.
+
+Input impedance (``make run-zin``) steps the DC on INP from +10 mV to
+-10 mV against REF, takes the mean INP current over whole chop periods at
+each level for the resistance and the charge of the step for the
+capacitance, and combines them at 10 Hz. The run is made at reltol = 1e-5,
+because at 1e-4 the mean current moves by tenths of a pA either way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, ECG
+     - tt, EMG
+     - ss_cold, ECG
+     - ss_cold, EMG
+     - ff_hot, ECG
+     - ff_hot, EMG
+   * - Input impedance at 10 Hz (GOhm)
+     - 53.5
+     - 29.5
+     - 70.6
+     - 21.5
+     - 26.5
+     - not resolved
+   * - Input capacitance (pF)
+     - 0.193
+     - 0.180
+     - 0.190
+     - 0.120
+     - 0.193
+     - not resolved
+   * - INP current at REF (pA)
+     - 59.7
+     - 42.9
+     - 60.3
+     - 54.0
+     - 56.9
+     - 30.0
+
+At ff_hot in EMG the 20 mV step moved the INP current by 0.36 pA against a
+floor of 0.48 pA from the run's own variation, so no impedance is printed.
+In three cases the resistive part reads negative (the current falls as INP
+rises) and is at the limit of what the run resolves; the impedance is then
+set by the capacitance. Every resolved impedance is above 21 GOhm.
+
+Time to a valid FOUT (``make run-powerup``, ``run-mode-change``,
+``run-clock-stop``, ``run-reset-release``) is measured with 5 mV at 100 Hz
+on INP. ``scripts/valid_time.tcl`` slides a window of one 100 Hz period from
+the event by whole chop periods, and FOUT counts as valid from the start of
+the first window after which every window holds a 100 Hz amplitude within
+2 % of 50 mV and a mean within 0.1 mV of the run's settled mean. The events
+are: the end of a 5 ms ramp of VDD (with VDDD already up, and RSTN released
+at the end of the ramp); a change of MODE with both clocks running (mode 0
+goes from ECG to EMG, mode 1 from EMG to ECG); a change of MODE as the old
+clock stops, followed 1 ms later by a 5 us RSTN pulse, timed from the end of
+the pulse; and the release of a 1 ms RSTN pulse while both clocks run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time to a valid FOUT (ms)
+     - tt, mode 0
+     - tt, mode 1
+     - ss_cold, mode 0
+     - ss_cold, mode 1
+     - ff_hot, mode 0
+     - ff_hot, mode 1
+   * - after power-up
+     - 1.75
+     - 0.1
+     - failed
+     - 0.1
+     - 0.75
+     - 0
+   * - after a MODE change
+     - 1.3
+     - 2.75
+     - 1.7
+     - 3.75
+     - 1.1
+     - 2.0
+   * - after a stopped clock and an RSTN pulse
+     - 0.7
+     - 2.25
+     - 1.1
+     - 3.25
+     - 0.4
+     - 1.5
+   * - after an RSTN pulse while chopping
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The power-up run at ss_cold in ECG stopped on "timestep too small" at REF
+1.8 ms into the ramp, so it gives no figure. With VDDD ramped as well,
+every power-up run stopped the same way, which is why VDDD is already up in
+these runs. In the stopped-clock runs CHOP made no edge between the change
+and the RSTN pulse, and ran at the new clock's rate after it, as the
+integration rules say. After a change to EMG, CHOP counts 9.99 kHz over its
+first edges and 4 kHz after a change to ECG.
+
+Long records on the model
+-------------------------
+
+``make run-model-records`` runs the model and noise benches at tt in both
+modes, then ``scripts/model_records.tcl`` runs the real-number model with the
+parameters that the model bench fitted to the block runs at tt (the five
+first-stage leaves extracted, capacitance). Every figure in this section
+comes from the model, not from the transistors.
+
+The ECG-shaped record is 10 s of beats at 72 a minute with 1 mV R waves, in
+ECG mode. The shape is a sum of Gaussian waves on the phase of each beat,
+with the angles, widths and weights of Table 1 of McSharry et al., "A
+dynamical model for generating synthetic electrocardiogram signals" (IEEE
+Transactions on Biomedical Engineering, 2003). From 1 s on, the R waves
+reach 9.956 mV at FOUT - REF, and the rms difference between FOUT - REF and
+ten times the input is 1.22 % of the 10 mV R wave.
+
+The output noise was taken over 60 s with no input, the amplifier's and the
+filter's noise densities from the noise bench (estimates from .noise) taken
+as white, then filtered by a second-order high-pass at 0.05 Hz and a
+fourth-order Butterworth low-pass at 150 Hz, and referred to INP by the gain
+of 10. The first 20 s were left out. The white densities leave out the
+flicker noise of the filter's OTAs below 10 Hz, so these figures are low by
+that share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Amplifier, filter density at 10 Hz (nV/rtHz)
+     - rms, 0.05 to 150 Hz (uV)
+     - 6.6 x rms (uVpp)
+     - Observed peak-to-peak over 40 s (uVpp)
+   * - ECG
+     - 35.9, 132.7
+     - 1.695
+     - 11.19
+     - 14.38
+   * - EMG
+     - 34.4, 87.5
+     - 1.203
+     - 7.94
+     - 10.46
+
+The gain from INP to FOUT - REF was taken with 5 mV sines after 20 ms of
+settling, over whole periods (at least 10 ms).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency (Hz)
+     - ECG (V/V)
+     - EMG (V/V)
+   * - 0.05
+     - 9.996
+     - 9.996
+   * - 0.1
+     - 9.996
+     - 9.996
+   * - 0.5
+     - 9.996
+     - 9.996
+   * - 1
+     - 9.996
+     - 9.996
+   * - 5
+     - 9.992
+     - 9.995
+   * - 10
+     - 9.997
+     - 9.996
+   * - 50
+     - 10.023
+     - 10.000
+   * - 100
+     - 10.116
+     - 10.021
+   * - 200
+     - 9.839
+     - 10.071
+   * - 350
+     - 6.948
+     - 10.116
+   * - 500
+     - 4.018
+     - 10.026
+   * - 1000
+     - 0.992
+     - 6.949
+   * - 2000
+     - 0.206
+     - 1.919
+   * - 5000
+     - 0.0144
+     - 0.207
+
+The amplifier has no high-pass, so the gain holds to 0.05 Hz. Against the
+transistors at 100 Hz (gain bench at tt, 10.095 in ECG and 10.020 in EMG),
+the model reads 0.2 % high in ECG.

@@ -78,6 +78,7 @@ off.
 | `make test` | what CI runs: the build, the tests of the measurement scripts, of the flow script's parsing and of the rule script, the Icarus reset test of chop_ctrl, the rule script on the core, then `signoff run` on each configuration in `signoff/` |
 | `make run-model-records` | the model and noise benches at tt, then the long records on the model (`doc/runs.rst`) |
 | `make plots` | redraws the datasheet's curves in `doc/img/` from those runs with gnuplot |
+| `make run-datasheet` | the supply rejection, input impedance, power-up, MODE change, stopped clock and reset release runs of `runs/datasheet.toml` at the three corners (`doc/runs.rst`) |
 | `make run-crossings`, `make run-input-range`, `make run-offset-duty`, `make run-electrode`, `make run-duty` | runs recorded outside CI in `doc/runs.rst` |
 | `make layout-png` | redraws `doc/img/core.png` from the drawn core |
 
