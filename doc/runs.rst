@@ -352,7 +352,11 @@ At ff_hot in EMG the 20 mV step moved the INP current by 0.36 pA against a
 floor of 0.48 pA from the run's own variation, so no impedance is printed.
 In three cases the resistive part reads negative (the current falls as INP
 rises) and is at the limit of what the run resolves; the impedance is then
-set by the capacitance. Every resolved impedance is above 21 GOhm.
+set by the capacitance. Every resolved impedance is above 21 GOhm, about a
+thousand times 1/(2 fchop Cin) for the pair's gate capacitance, because FB
+follows INP in the closed loop and the chopper switches little charge. The
+INP current includes 1.65 pA that flows through the solver's 1 TOhm
+``rshunt``.
 
 Time to a valid FOUT (``make run-powerup``, ``run-mode-change``,
 ``run-clock-stop``, ``run-reset-release``) is measured with 5 mV at 100 Hz
@@ -512,3 +516,93 @@ settling, over whole periods (at least 10 ms).
 The amplifier has no high-pass, so the gain holds to 0.05 Hz. Against the
 transistors at 100 Hz (gain bench at tt, 10.095 in ECG and 10.020 in EMG),
 the model reads 0.2 % high in ECG.
+
+Run times and attempts of the datasheet runs
+--------------------------------------------
+
+Each transient of the datasheet runs ran on one thread, on 8 cores shared
+with up to about 15 other simulations, so the wall times below are upper
+bounds on a run's own cost. Mode 0 is the run that starts in ECG. The
+ff_hot runs of ``run-psrr`` and ``run-reset-release`` come from the same
+benches run at ff_hot alone (``build/runs/psrr_ff_hot`` and
+``build/runs/reset_release_ff_hot``), because the targets' own runs were
+stopped before their ff_hot points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wall time of one run (s)
+     - tt, mode 0
+     - tt, mode 1
+     - ss_cold, mode 0
+     - ss_cold, mode 1
+     - ff_hot, mode 0
+     - ff_hot, mode 1
+   * - psrr, 100 Hz
+     - 765
+     - 1024
+     - 1044
+     - 644
+     - 562
+     - 1068
+   * - psrr, 1 kHz
+     - 393
+     - 1303
+     - 829
+     - 688
+     - 522
+     - 1059
+   * - zin
+     - 295
+     - 728
+     - 311
+     - 696
+     - 321
+     - 691
+   * - powerup
+     - 765
+     - 1145
+     - 20, stopped
+     - 1158
+     - 839
+     - 1482
+   * - mode_change
+     - 1314
+     - 774
+     - 1291
+     - 775
+     - 1884
+     - 972
+   * - clock_stop
+     - 1323
+     - 744
+     - 1318
+     - 766
+     - 1871
+     - 904
+   * - reset_release
+     - 737
+     - 2060
+     - 819
+     - 3313
+     - 1145
+     - 2051
+
+The power-up bench was tried in other ways before the recorded run. With
+VDD and VDDD ramping together from 0, the run at tt in ECG stopped on
+"timestep too small" at REF between 0.65 and 2.6 ms into the ramp with each
+of these settings: itl4 = 100, a maximum step of 2 us, gmin = 1e-10,
+method = trap, maxord = 1, reltol = 1e-5, abstol = 1e-10 with
+vntol = 1e-4, and both clocks held low until the end of the ramp. With VDDD
+ramped over 5 ms first and VDD after it, the run stopped 0.71 ms into the
+VDD ramp. Both supplies ramping from 30 % of their values ran through. With
+VDDD up and a maximum step of 5 us in place of 10 us, the run at ss_cold in
+ECG finished and read 3.25 ms (``build/runs/powerup_step5u``), but the run
+at tt in EMG then stopped 0.78 ms into the ramp. The bench keeps 10 us, so
+ss_cold in ECG has no figure from it.
+
+The input impedance bench first stepped INP once, by 10 mV, at the usual
+reltol = 1e-4. At tt in ECG it read -39 GOhm for a step of +10 mV and
++23 GOhm for -10 mV, and +141 and +47 GOhm at reltol = 1e-5. The bench now
+steps from +10 to -10 mV within one run at reltol = 1e-5, and prints no
+impedance when the change of current is under three times its own floor.

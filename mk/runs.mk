@@ -1,5 +1,9 @@
 # Datasheet runs outside CI
 
+# Read this file once, also when it is named with -f beside the Makefile that includes it
+ifndef runs_included
+runs_included := 1
+
 runs_default_goal := $(.DEFAULT_GOAL)
 
 SIGNOFF      ?= signoff
@@ -42,3 +46,5 @@ test-valid-time:
 
 # Leave the including makefile's default goal alone
 .DEFAULT_GOAL := $(runs_default_goal)
+
+endif
