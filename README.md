@@ -84,22 +84,26 @@ off.
 
 `.ci/run` installs the Debian packages that the build uses, runs `make test`
 and prints `signoff/pending`. A whole CI run on a clean clone with an empty
-HOME took 1423 s (24 minutes) on 8 cores and 162 CPU-minutes of simulation,
-and ended with SIGNOFF PASS for the five drawn leaves and SIGNOFF OPEN for
-chopamp, whose open rows all stand in `signoff/pending`.
+HOME, on 8 cores with nothing else running, took 1657 s (28 minutes) and 187
+CPU-minutes (user and system time of `.ci/run`), and ended with SIGNOFF PASS
+for the five drawn leaves and for chopamp. The two rows still open, run time
+and CPU budget, stand in `signoff/pending`.
 
-| Bench | Run time of one transient at tt, ECG and EMG (s, eight runs sharing 8 cores) |
+| Bench | Run time of one run at tt, ECG and EMG (s, in that CI run, eight runs sharing 8 cores) |
 |---|---|
-| gain | 348, 595 |
-| tone | 318, 575 |
-| ripple | 161, 186 |
-| corner | 226, 233 |
-| offset | 32 a sample |
-| supply | 24, 53 |
-| noise, loop | 17 (.noise), 90 (.ac, all cases) |
+| gain | 296, 538 |
+| tone | 311, 539 |
+| corner | 243, 249 |
+| model (block runs, transistor ripple run and Icarus) | 204, 228 |
+| ripple | 164, 183 |
+| supply | 34, 65 |
+| offset | 24 to 48 a sample, 60 samples |
+| noise | 12, 18 (.noise) |
+| loop | 102 (.ac, all cases) |
+| logic, flow | 53, 60 (one run each) |
 
-The gain and tone runs miss the 3 minutes that a transient is allowed; see
-`signoff/pending`.
+The gain, tone, corner and model runs miss the 3 minutes that a transient is
+allowed; see `signoff/pending`.
 
 ## Design
 
