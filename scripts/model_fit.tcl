@@ -29,11 +29,11 @@ proc model_fit::response {path real imag} {
     list $frequencies $magnitudes $phases
 }
 
-# Return the log-interpolated frequency where phases first fall through level
-proc model_fit::phase_crossing {frequencies phases level what} {
+# Return the log-interpolated frequency where values first fall through level
+proc model_fit::falls_through {frequencies values level what} {
     for {set k 1} {$k < [llength $frequencies]} {incr k} {
-        set p0 [expr {[lindex $phases $k-1] - $level}]
-        set p1 [expr {[lindex $phases $k] - $level}]
+        set p0 [expr {[lindex $values $k-1] - $level}]
+        set p1 [expr {[lindex $values $k] - $level}]
         if {$p0 > 0 && $p1 <= 0} {
             set f0 [lindex $frequencies $k-1]
             set f1 [lindex $frequencies $k]
@@ -41,7 +41,7 @@ proc model_fit::phase_crossing {frequencies phases level what} {
             return [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
         }
     }
-    error "$what: the phase never falls through [format %g $level] deg"
+    error "$what never falls through [format %g $level]"
 }
 
 # Return the magnitude at frequency, interpolated on log scales
@@ -68,7 +68,7 @@ proc model_fit::magnitude_at {frequencies magnitudes frequency} {
 proc model_fit::loop {dir} {
     lassign [loop::gain blocks "" $dir] frequencies magnitudes phases
     lassign [loop::margin loop $frequencies $magnitudes $phases] margin crossover
-    set pole1 [phase_crossing $frequencies $phases -45 "loop gain"]
+    set pole1 [falls_through $frequencies $phases -45 "loop gain phase (deg)"]
     set first [lindex $frequencies 0]
     set dc [expr {[lindex $magnitudes 0] * hypot(1.0, $first / $pole1)}]
 
@@ -89,20 +89,11 @@ proc model_fit::loop {dir} {
         margin_deg $margin stage_gain $stage
 }
 
-# Return the log-interpolated frequency where magnitudes first fall 3 dB below the first
+# Return the frequency where magnitudes first fall 3 dB below the first,
+# interpolated on log frequency and log magnitude
 proc model_fit::fall_3db {frequencies magnitudes what} {
-    set level [expr {[lindex $magnitudes 0] / sqrt(2.0)}]
-    for {set k 1} {$k < [llength $frequencies]} {incr k} {
-        set m0 [lindex $magnitudes $k-1]
-        set m1 [lindex $magnitudes $k]
-        if {$m0 >= $level && $m1 < $level} {
-            set f0 [lindex $frequencies $k-1]
-            set f1 [lindex $frequencies $k]
-            set share [expr {log($m0 / $level) / log($m0 / $m1)}]
-            return [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
-        }
-    }
-    error "$what never falls 3 dB"
+    set decibels [lmap m $magnitudes {expr {20.0 * log10($m)}}]
+    falls_through $frequencies $decibels [expr {[lindex $decibels 0] - 20.0 * log10(sqrt(2.0))}] "$what (dB)"
 }
 
 # Complex helpers on {re im} pairs
@@ -215,7 +206,7 @@ proc model_fit::closed {path} {
         foreach f $frequencies phase $filter_phases {
             lappend own [expr {$phase + [degrees [expr {atan($f / $pole)}]]}]
         }
-        set corner [phase_crossing $frequencies $own -90 "$path filter"]
+        set corner [falls_through $frequencies $own -90 "$path filter phase (deg)"]
         set quality [expr {[magnitude_at $frequencies $filter_magnitudes $corner] * hypot(1.0, $corner / $pole) / $dc}]
         set extra [filter_extra $frequencies [dict get $table filter_r] [dict get $table filter_i] $dc $corner $quality]
         set pole [dict get $extra pole_hz]

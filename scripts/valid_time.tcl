@@ -29,19 +29,6 @@ proc valid_time::integrals {times values frequency} {
     list $plain $real $imaginary
 }
 
-# Return the sample index nearest to time, or fail if none lies within slack
-proc valid_time::index {times time slack} {
-    set index [lsearch -sorted -real -bisect $times $time]
-    if {$index < 0} { set index 0 }
-    if {$index + 1 < [llength $times] && [lindex $times $index+1] - $time < $time - [lindex $times $index]} {
-        incr index
-    }
-    if {abs([lindex $times $index] - $time) > $slack} {
-        error [format "no sample near %g s: linearize the waveform first" $time]
-    }
-    return $index
-}
-
 # Return the amplitude and the mean over samples first..last
 proc valid_time::window {sums times first last} {
     lassign $sums plain real imaginary
@@ -74,7 +61,7 @@ proc valid_time::search {times values options} {
         error [format "the run ends %.4g ms after the event, shorter than one window of %.4g ms" \
             [expr {($end - $event) * 1e3}] [expr {$length * 1e3}]]
     }
-    set last_index [index $times $last_start $slack]
+    set last_index [wave::nearest $times $last_start $slack "the last window at"]
     lassign [window $sums $times $last_index [expr {[llength $times] - 1}]] settled_amplitude settled_mean
 
     # Slide the window from the event by whole steps
@@ -83,8 +70,8 @@ proc valid_time::search {times values options} {
     set readings {}
     for {set k 0} {$event + $k * $step <= $last_start + 1e-9 * $step} {incr k} {
         set start [expr {$event + $k * $step}]
-        set first [index $times $start $slack]
-        set final [index $times [expr {$start + $length}] $slack]
+        set first [wave::nearest $times $start $slack "the window start at"]
+        set final [wave::nearest $times [expr {$start + $length}] $slack "the window end at"]
         lassign [window $sums $times $first $final] amplitude mean
         lappend starts $start
         lappend holds [expr {abs($amplitude - $target) <= $allowed && abs($mean - $settled_mean) <= $tolerance}]

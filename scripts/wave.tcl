@@ -56,17 +56,22 @@ proc wave::window_start {times period from} {
         error "no whole period of [format %g $period] s between [format %g $from] s and the end at [format %g $end] s"
     }
     set start [expr {$end - $count * $period}]
-    set index [lsearch -sorted -real -bisect $times $start]
-    if {$index < 0} { set index 0 }
-    if {$index + 1 < [llength $times] && [lindex $times $index+1] - $start < $start - [lindex $times $index]} {
-        incr index
-    }
 
     # Start on the nearest sample, which must lie within 1% of a period
-    if {abs([lindex $times $index] - $start) > 0.01 * $period} {
-        error "no sample near the window start at [format %g $start] s: linearize the waveform first"
+    list [nearest $times $start [expr {0.01 * $period}] "the window start at"] $count
+}
+
+# Return the index of the sample nearest to time, or fail if none lies within slack
+proc wave::nearest {times time slack what} {
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0} { set index 0 }
+    if {$index + 1 < [llength $times] && [lindex $times $index+1] - $time < $time - [lindex $times $index]} {
+        incr index
     }
-    return [list $index $count]
+    if {abs([lindex $times $index] - $time) > $slack} {
+        error "no sample near $what [format %g $time] s: linearize the waveform first"
+    }
+    return $index
 }
 
 # Read "name:vector:scale" into a list of three
