@@ -10,7 +10,7 @@ LAYOUT_GDS     := $(LAYOUT_LEAVES:%=build/gds/%.gds)
 
 LAYOUT_PYTHON  ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: layout rules test-rules layout-png
+.PHONY: layout rules test-rules test-rule-mutations layout-png
 
 layout: $(LAYOUT_GDS)
 
@@ -25,6 +25,10 @@ layout-png: $(LAYOUT_GDS)
 # Test the rule script on its own small layouts
 test-rules:
 	PYTHON_EXE=$(LAYOUT_PYTHON) tclsh tests/test_kit_rules.tcl
+
+# Plant each bug of tests/rule_faults in a copy of the rule script and check that the tests catch it
+test-rule-mutations:
+	PYTHON_EXE=$(LAYOUT_PYTHON) tclsh tests/rule_mutations.tcl build/rule_mutations
 
 # Draw every leaf in one Magic run
 # Old files are removed first, so a run that stops early leaves no stale GDS

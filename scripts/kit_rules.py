@@ -40,6 +40,13 @@ def load(path):
         layout.read(path)
     except RuntimeError as error:
         raise LayoutError(f"cannot read it as a layout ({str(error).splitlines()[0]})")
+
+    # Refuse a grid that cannot hold every limit, since the width opening and
+    # the space and run thresholds would each be rounded by a grid step.
+    limits = [LATCHUP_DISTANCE] + [value for rule in WIDE_SPACE for value in (rule[3] / 2, rule[4], rule[5])]
+    if any(abs(value / layout.dbu - round(value / layout.dbu)) > 1e-6 for value in limits):
+        raise LayoutError(f"a database unit of {layout.dbu:g} um cannot resolve the rule limits")
+
     tops = layout.top_cells()
     if not tops:
         raise LayoutError("no top cell")
