@@ -7,6 +7,9 @@ module chop_ctrl_reset_tb;
     localparam realtime PERIOD_4K  = 250_000.0;
     localparam realtime PERIOD_10K = 100_000.0;
     localparam realtime MIN_PULSE  = PERIOD_10K / 2.0;
+    localparam realtime SAMPLE     = 1_000.0;
+    localparam realtime WATCHDOG   = 50.0e6;
+    localparam int      EDGE_LIMIT = 4;
 
     logic clk4k  = 1'b0;
     logic clk10k = 1'b0;
@@ -54,14 +57,28 @@ module chop_ctrl_reset_tb;
         end
     endtask
 
-    // Watch for unknown outputs and short pulses
-    always @(chop or fsel) begin
-        if (monitor && ($isunknown(chop) || $isunknown(fsel))) begin
+    // Sample the outputs for unknowns and count each at once
+    always begin
+        #(SAMPLE);
+        if ($isunknown(chop) || $isunknown(fsel)) begin
             unknown++;
-            $display("[%t] FAIL  unknown output (chop=%b fsel=%b)", $realtime, chop, fsel);
+            failed++;
+            if (unknown <= 5)
+                $display("[%t] FAIL  unknown output (chop=%b fsel=%b)", $realtime, chop, fsel);
         end
     end
 
+    // End a run that stalls with a failing summary
+    initial begin
+        #(WATCHDOG);
+        failed++;
+        $display("[%t] FAIL  watchdog: the test is still running", $realtime);
+        $display("%0d unknown samples", unknown);
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish(0);
+    end
+
+    // Short pulses
     always @(chop) begin
         if (monitor && !$isunknown(chop) && $realtime - last_edge < MIN_PULSE) begin
             failed++;
@@ -78,12 +95,33 @@ module chop_ctrl_reset_tb;
                   chop === 1'b1 && (fsel ? clk10k : clk4k) === 1'b1);
     end
 
-    // Measure the mean chop period over a number of rising edges
+    // Wait for a rising edge of chop, at most a number of clk4k cycles
+    task automatic wait_chop_rise(output bit seen);
+        seen = 1'b0;
+        fork
+            begin
+                @(posedge chop);
+                seen = 1'b1;
+            end
+            repeat (EDGE_LIMIT) @(posedge clk4k);
+        join_any
+        disable fork;
+        if (!seen)
+            $display("[%t] info  no rising chop edge within %0d clk4k cycles", $realtime, EDGE_LIMIT);
+    endtask
+
+    // Measure the mean chop period over a number of rising edges, or return 0 on a time-out
     task automatic measure_period(input int edges, output realtime period);
         realtime start;
-        @(posedge chop);
+        bit seen;
+        period = 0.0;
+        wait_chop_rise(seen);
+        if (!seen) return;
         start = $realtime;
-        repeat (edges) @(posedge chop);
+        repeat (edges) begin
+            wait_chop_rise(seen);
+            if (!seen) return;
+        end
         period = ($realtime - start) / edges;
     endtask
 
@@ -116,6 +154,7 @@ module chop_ctrl_reset_tb;
         $display("chop_ctrl reset test");
 
         // Check the pass-through in reset with static clocks
+        // Each row is printed for the comparison with the bench-side reset table.
         $display("checking reset pass-through");
         for (int m = 0; m < 2; m++) begin
             for (int level = 0; level < 4; level++) begin
@@ -123,6 +162,7 @@ module chop_ctrl_reset_tb;
                 clk4k  = level[0];
                 clk10k = level[1];
                 #100;
+                $display("reset row: mode=%0d clk4k=%0d clk10k=%0d chop=%b fsel=%b", m, level[0], level[1], chop, fsel);
                 check($sformatf("reset: mode=%0d clk4k=%0d clk10k=%0d", m, level[0], level[1]),
                       chop === (m[0] ? level[1] : level[0]) && fsel === m[0]);
             end
@@ -164,7 +204,8 @@ module chop_ctrl_reset_tb;
         check_running("switch during bypass", 1'b1);
 
         monitor = 1'b0;
-        check("no unknown output after reset", unknown == 0);
+        check("no unknown output sampled", unknown == 0);
+        $display("%0d unknown samples", unknown);
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);
     end
