@@ -13,6 +13,7 @@ module chopamp #(
     parameter real BETA          = 0.1,
 
     // offsets at the pair (chopped) and after the output chopper
+    // VOS_PAIR sits at the test source's gate, so PAIR_SIGN applies to both.
     parameter real PAIR_SIGN     = 1.0,
     parameter real VOS_PAIR      = 0.0,
     parameter real VOS_OUT       = 0.0,
@@ -110,9 +111,9 @@ module chopamp #(
 
         chop_sign = chop_held ? 1.0 : -1.0;
 
-        // input chopper, then the pair with its offset behind the chopper
+        // input chopper, then the pair with its offset and test source at one gate
         error_chopped = chop_sign * (inp - ref_out - BETA * amp_out);
-        pair_input = error_chopped + VOS_PAIR + PAIR_SIGN * pair_test;
+        pair_input = error_chopped + PAIR_SIGN * (VOS_PAIR + pair_test);
 
         // output chopper at the folding nodes, then the unchopped offset
         demodulated = chop_sign * pair_input + VOS_OUT + NOISE_INPUT * $sqrt(0.5 / step) * normal();
@@ -124,11 +125,17 @@ module chopamp #(
         drive = demodulated + BETA * amp_out;
         amp_out = (amp_out + b * OUTPUT_GAIN * (stage_out + a * STAGE_GAIN * drive) / (1.0 + a))
                 / (1.0 + b + a * b * STAGE_GAIN * OUTPUT_GAIN * BETA / (1.0 + a));
-        stage_out = (stage_out + a * STAGE_GAIN * (drive - BETA * amp_out)) / (1.0 + a);
 
         // class-AB output within the supplies
         if (ref_out + amp_out > vdd) amp_out = vdd - ref_out;
         if (ref_out + amp_out < vss) amp_out = vss - ref_out;
+
+        // first stage, limited to the level that drives AOUT to a supply
+        // Without the limit the stage integrates the error while AOUT is
+        // clipped and holds AOUT at the supply after the overload has gone.
+        stage_out = (stage_out + a * STAGE_GAIN * (drive - BETA * amp_out)) / (1.0 + a);
+        if (OUTPUT_GAIN * stage_out > vdd - ref_out) stage_out = (vdd - ref_out) / OUTPUT_GAIN;
+        if (OUTPUT_GAIN * stage_out < vss - ref_out) stage_out = (vss - ref_out) / OUTPUT_GAIN;
 
         // biquad on AOUT - REF with its noise referred to INP
         filter_hz   = fsel_held ? FILTER_HZ_1 : FILTER_HZ_0;

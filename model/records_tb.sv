@@ -6,7 +6,7 @@ module records_tb #(
     parameter real VDD        = 3.3,
     parameter real VDDD       = 1.2,
     parameter integer MODE    = 0,
-    parameter integer KIND    = 0,      // 0 ECG shape, 1 sine, 2 noise with no input
+    parameter integer KIND    = 0,      // 0 ECG shape, 1 sine, 2 noise with no input, 3 step held for half the record
     parameter real AMPLITUDE  = 1.0e-3,
     parameter real FREQUENCY  = 100.0,
     parameter real STOP_NS    = 10.0e9,
@@ -50,6 +50,7 @@ module records_tb #(
         case (KIND)
             0: signal = ecg($realtime * 1.0e-9);
             1: signal = AMPLITUDE * $sin(TWO_PI * FREQUENCY * $realtime * 1.0e-9);
+            3: signal = $realtime < STOP_NS / 2.0 ? AMPLITUDE : 0.0;
             default: signal = 0.0;
         endcase
         inp = ref_out + signal;
@@ -65,13 +66,14 @@ module records_tb #(
 
     initial #40_000 rstn = 1'b1;
 
-    // write the input and FOUT against REF
+    // write the input, FOUT and AOUT against REF
     initial begin
         file = $fopen("record.txt", "w");
-        $fdisplay(file, "time input out");
+        $fdisplay(file, "time input out amp");
         #(0.001);
         forever begin
-            $fdisplay(file, "%.10e %.10e %.10e", sample * SAMPLE_NS * 1.0e-9, signal, fout - ref_out);
+            $fdisplay(file, "%.10e %.10e %.10e %.10e", sample * SAMPLE_NS * 1.0e-9, signal,
+                      fout - ref_out, aout - ref_out);
             sample = sample + 1;
             #(SAMPLE_NS);
         end

@@ -9,7 +9,8 @@ module ripple_tb #(
     parameter real DUTY    = 0.5,
     parameter real DIST_DC = 1.0e-3,
     parameter real STOP_NS = 8.0e6,
-    parameter real SAMPLE_NS = 5000.0
+    parameter real SAMPLE_NS = 5000.0,
+    parameter integer PHASE = -1        // 0 or 1 holds CHOP there, as the block runs do
 );
 
     logic mode = MODE[0];
@@ -22,8 +23,15 @@ module ripple_tb #(
     assign inp = ref_out;
     initial dut.pair_test = DIST_DC;
 
+    // held phase: reset stays low and both clocks sit at the phase's level
+    initial if (PHASE >= 0) begin
+        #1;
+        clk4k = PHASE[0];
+        clk10k = PHASE[0];
+    end
+
     // clocks as the transistor fixture starts them, a quarter period late
-    initial begin
+    initial if (PHASE < 0) begin
         #(0.25e9 / 4.0e3);
         forever begin
             clk4k = 1'b1;
@@ -33,7 +41,7 @@ module ripple_tb #(
         end
     end
 
-    initial begin
+    initial if (PHASE < 0) begin
         #(0.25e9 / 10.0e3);
         forever begin
             clk10k = 1'b1;
@@ -44,7 +52,7 @@ module ripple_tb #(
     end
 
     // release reset at 40 us
-    initial #40000 rstn = 1'b1;
+    initial if (PHASE < 0) #40000 rstn = 1'b1;
 
     // write the outputs against REF until the stop time, as the transistor bench does
     initial begin

@@ -120,6 +120,28 @@ proc model_bench::model_ripple {dir parameters stop} {
     icarus $dir ripple_tb $generated $defines model.log
 }
 
+# Run the model held in each phase and fail unless it gives the block runs' AOUT
+# Reset stays low and the clocks sit at the phase's level, as in the block
+# runs, with no test source. AOUT settles within microseconds, so 2 ms at
+# 1 us steps is ample.
+proc model_bench::model_held {dir parameters vdd vddd mode} {
+    set held {}
+    foreach phase {0 1} {
+        set folder [file join $dir held_$phase]
+        file mkdir $folder
+        set generated [file join $folder model_parameters.sv]
+        defparams $generated ripple_tb.dut [dict merge $parameters {STEP_NS 1000.0}]
+        set defines [list -Pripple_tb.VDD=$vdd -Pripple_tb.VDDD=$vddd -Pripple_tb.MODE=$mode \
+            -Pripple_tb.PHASE=$phase -Pripple_tb.DIST_DC=0.0 -Pripple_tb.STOP_NS=2.0e6 -Pripple_tb.SAMPLE_NS=1.0e6]
+        icarus $folder ripple_tb $generated $defines model.log
+        set aout [lindex [dict get [wave::read [file join $folder model_ripple.txt]] amp] end]
+        model_fit::check_held "the model in Icarus" $phase $aout \
+            [expr {[dict get $parameters check_aout_mv_1] * 1e-3}] [expr {[dict get $parameters check_aout_mv_0] * 1e-3}]
+        lappend held $aout
+    }
+    return $held
+}
+
 proc model_bench::main {} {
     set dir [setting SIGNOFF_DIR]
     set corner [setting SIGNOFF_CORNER]
@@ -134,6 +156,13 @@ proc model_bench::main {} {
         puts [format "note: %s = %.6g (block runs at %s)" $name $value $corner]
     }
     close $channel
+
+    # Hold the model in each phase, as the block runs do
+    puts "model: iverilog, then vvp held in each phase"
+    set mode_value [expr {int(round($mode))}]
+    lassign [model_held $dir $parameters [setting SIGNOFF_VDD] [setting SIGNOFF_VDDD] $mode_value] low high
+    puts [format "note: held AOUT from the model %+.4f mV (CHOP low) and %+.4f mV (CHOP high), from the block runs %+.4f and %+.4f mV" \
+        [expr {$low * 1e3}] [expr {$high * 1e3}] [dict get $parameters check_aout_mv_0] [dict get $parameters check_aout_mv_1]]
 
     # Run the transistor ripple case, then the model to the same stop time
     spice $dir ripple "chopamp model bench: transistor ripple case" benches/ripple.sp
@@ -153,6 +182,7 @@ proc model_bench::main {} {
     puts [format "transistor_window_mv = %.6g" $window]
     puts [format "model_window_mv = %.6g" $model_window]
     puts [format "ripple_error_db = %.4g" [expr {abs(20.0 * log10($model / $transistors))}]]
+    puts [format "ecg_filter_hz = %.4g" [dict get $parameters FILTER_HZ_0]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -241,9 +241,35 @@ proc model_fit::log_values {path} {
     return $values
 }
 
+# Return AOUT - REF of the model held with CHOP at phase and INP on REF
+# This is the DC state of the model's advance task, where the loop settles
+# at A (drive - BETA aout) and the drive is the chopped pair sum plus VOS_OUT.
+proc model_fit::held_aout {parameters phase} {
+    dict with parameters {
+        set open [expr {$STAGE_GAIN * $OUTPUT_GAIN}]
+        set drive [expr {($phase ? 1.0 : -1.0) * $PAIR_SIGN * $VOS_PAIR + $VOS_OUT}]
+    }
+    expr {$open * $drive / (1.0 + $open * [dict get $parameters BETA])}
+}
+
+# Fail unless a model's held AOUT (V) is the block run's
+# A right fit reproduces the block run to rounding. The tolerance of 1 uV plus
+# 0.1 % of the larger held value is 0.1 uV at the input, and a swap of the two
+# phases or a wrong split between the offsets moves AOUT by far more.
+proc model_fit::check_held {what phase model high low} {
+    set measured [expr {$phase ? $high : $low}]
+    set tolerance [expr {1e-6 + 1e-3 * max(abs($high), abs($low))}]
+    if {abs($model - $measured) > $tolerance} {
+        error [format "%s held with CHOP %s gives %+.4f mV at AOUT, the block run %+.4f mV (%+.4f mV with CHOP %s)" \
+            $what [expr {$phase ? "high" : "low"}] [expr {$model * 1e3}] [expr {$measured * 1e3}] \
+            [expr {($phase ? $low : $high) * 1e3}] [expr {$phase ? "low" : "high"}]]
+    }
+}
+
 # Turn the block figures into the model's parameters
-# Each held phase gives aout = G_pair * (+-vos_pair) + G * vos_out, with the
-# pair's sign taken from its transfer in that phase.
+# Each held phase gives aout = G (pair_gain_N / G * vos_pair + vos_out), where
+# the pair's offset sits at the test source's gate and so shares its transfer.
+# The model applies PAIR_SIGN to both, so its held phases come out as these.
 proc model_fit::parameters {dir} {
     set loop [loop $dir]
     set ecg [closed [file join $dir blocks_closed_0.txt]]
@@ -270,7 +296,7 @@ proc model_fit::parameters {dir} {
     set low [expr {[dict get $log op_0_aout_mv] * 1e-3}]
     set sign [expr {$pair1 > 0 ? 1 : -1}]
 
-    dict create \
+    set parameters [dict create \
         STAGE_GAIN $stage \
         OUTPUT_GAIN [expr {$open / $stage}] \
         POLE1_HZ [dict get $loop pole1_hz] \
@@ -278,7 +304,7 @@ proc model_fit::parameters {dir} {
         BETA $beta \
         PAIR_SIGN $sign \
         VOS_PAIR [expr {$sign * ($high - $low) / (2.0 * $pair)}] \
-        VOS_OUT [expr {($high + $low) / (2.0 * [dict get $ecg closed_gain])}] \
+        VOS_OUT [expr {($high + $low) / (2.0 * $pair)}] \
         REF_RATIO [expr {[dict get $log op_0_ref] / $vdd}] \
         FILTER_GAIN_0 [dict get $ecg filter_gain] \
         FILTER_HZ_0 [dict get $ecg filter_corner_hz] \
@@ -300,7 +326,17 @@ proc model_fit::parameters {dir} {
         check_closed_gain [dict get $ecg closed_gain] \
         check_closed_bandwidth_hz [dict get $ecg closed_bandwidth_hz] \
         check_filter_3db_hz_0 [dict get $ecg filter_3db_hz] \
-        check_filter_3db_hz_1 [dict get $emg filter_3db_hz]
+        check_filter_3db_hz_1 [dict get $emg filter_3db_hz] \
+        check_aout_mv_0 [expr {$low * 1e3}] \
+        check_aout_mv_1 [expr {$high * 1e3}]]
+
+    # Check the model's held phases against the block runs
+    foreach phase {0 1} {
+        set model [held_aout $parameters $phase]
+        check_held "the fitted model" $phase $model $high $low
+        dict set parameters check_model_aout_mv_$phase [expr {$model * 1e3}]
+    }
+    return $parameters
 }
 
 # Print the parameters of one folder of block results

@@ -28,6 +28,16 @@ proc model_records::parameters {path} {
     return $parameters
 }
 
+# Return the DC gain from INP to FOUT in a mode, from the block runs' fit
+proc model_records::gain {parameters mode} {
+    foreach name [list check_closed_gain FILTER_GAIN_$mode] {
+        if {![dict exists $parameters $name]} { error "the model parameters hold no $name" }
+    }
+    set gain [expr {[dict get $parameters check_closed_gain] * [dict get $parameters FILTER_GAIN_$mode]}]
+    if {$gain <= 0} { error "the block runs give a gain of [format %g $gain] in mode $mode" }
+    return $gain
+}
+
 # Read one figure that a bench's post script printed
 proc model_records::figure {path name} {
     if {![file readable $path]} { error "bench log $path is missing" }
@@ -95,6 +105,10 @@ proc model_records::main {argv} {
     set folder [file normalize [lindex $argv 0]]
     set parameters [parameters [file join $folder sim spec model tt_mode_0.0 model_parameters.txt]]
     puts "note: model parameters from the model bench at tt, all figures below come from the model"
+    foreach mode {0 1} {
+        set gains($mode) [gain $parameters $mode]
+        puts [format "note: gain from INP to FOUT in mode %d from the block runs: %.5g" $mode $gains($mode)]
+    }
 
     # ECG-shaped record, 1 mV R waves for 10 s in ECG mode
     puts "records: ECG shape, 10 s"
@@ -106,10 +120,10 @@ proc model_records::main {argv} {
     set outputs [lrange [dict get $table out] $index end]
     set peak [tcl::mathfunc::max {*}$outputs]
     set error 0.0
-    foreach x $inputs y $outputs { set error [expr {$error + ($y - 10.0 * $x) ** 2}] }
+    foreach x $inputs y $outputs { set error [expr {$error + ($y - $gains(0) * $x) ** 2}] }
     set error [expr {sqrt($error / [llength $inputs])}]
     puts [format "ecg_r_peak_mv = %.4f" [expr {$peak * 1e3}]]
-    puts [format "ecg_rms_error_pct = %.3f" [expr {100.0 * $error / (10.0 * [tcl::mathfunc::max {*}$inputs])}]]
+    puts [format "ecg_rms_error_pct = %.3f" [expr {100.0 * $error / ($gains(0) * [tcl::mathfunc::max {*}$inputs])}]]
 
     # Output noise over 0.05 to 150 Hz, with the noise bench's densities as white
     foreach mode {0 1} {
@@ -126,9 +140,9 @@ proc model_records::main {argv} {
         set values [section $values $step low 150 0.5412]
         set values [section $values $step low 150 1.3066]
         lassign [spread $values [expr {int(20.0 / $step)}]] rms pp
-        puts [format "noise_%d_rms_uv = %.4g" $mode [expr {$rms / 10.0 * 1e6}]]
-        puts [format "noise_%d_uvpp = %.4g" $mode [expr {6.6 * $rms / 10.0 * 1e6}]]
-        puts [format "noise_%d_observed_uvpp = %.4g" $mode [expr {$pp / 10.0 * 1e6}]]
+        puts [format "noise_%d_rms_uv = %.4g" $mode [expr {$rms / $gains($mode) * 1e6}]]
+        puts [format "noise_%d_uvpp = %.4g" $mode [expr {6.6 * $rms / $gains($mode) * 1e6}]]
+        puts [format "noise_%d_observed_uvpp = %.4g" $mode [expr {$pp / $gains($mode) * 1e6}]]
     }
 
     # Gain from 0.05 Hz to 5 kHz in each mode, 5 mV sine, after 20 ms of settling

@@ -254,11 +254,11 @@ proc model_closed {path corner quality pole sign} {
     }
     table $path {frequency amp_r amp_i beta_r beta_i filter_r filter_i} $rows
 }
-proc model_log {path pair1 ci1} {
+proc model_log {path pair1 ci1 {aout0 0.2} {aout1 -0.1} {pair0 9.99}} {
     set channel [open $path w]
-    puts $channel "op_0 ref 1.65 vdd 3.3 aout_mv 0.2 filter_mv 0.3 ci1 0"
-    puts $channel "pair_gain_0 = 9.99"
-    puts $channel "op_1 ref 1.65 vdd 3.3 aout_mv -0.1 filter_mv 0.1 ci1 $ci1"
+    puts $channel "op_0 ref 1.65 vdd 3.3 aout_mv $aout0 filter_mv 0.3 ci1 0"
+    puts $channel "pair_gain_0 = $pair0"
+    puts $channel "op_1 ref 1.65 vdd 3.3 aout_mv $aout1 filter_mv 0.1 ci1 $ci1"
     puts $channel "pair_gain_1 = $pair1"
     puts $channel "fsel_0 0"
     puts $channel "fsel_1 3.3"
@@ -269,6 +269,15 @@ foreach {name pair1 ci1 sign} {good -9.99 3.3 1 same_sign 9.99 3.3 1 stuck -9.99
     model_closed model/$name/blocks_closed_0.txt 350 0.8 3e3 $sign
     model_closed model/$name/blocks_closed_1.txt 1000 0.9 5e3 $sign
     model_log model/$name/blocks.log $pair1 $ci1
+}
+
+# A pair offset of about 300 uV, held phases of +3.1 mV (CHOP low) and -2.9 mV
+# (CHOP high), with the pair's transfer negative and positive with CHOP high
+foreach {name pair0 pair1} {pair_offset 9.99 -9.99 pair_offset_plus -9.99 9.99} {
+    model_loop model/$name
+    model_closed model/$name/blocks_closed_0.txt 350 0.8 3e3 1
+    model_closed model/$name/blocks_closed_1.txt 1000 0.9 5e3 1
+    model_log model/$name/blocks.log $pair1 3.3 3.1 -2.9 $pair0
 }
 file mkdir model/garbled
 foreach file {blocks_v.txt blocks_i.txt blocks_closed_0.txt blocks_closed_1.txt} {
