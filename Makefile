@@ -3,7 +3,9 @@
 SIGNOFF  ?= signoff
 CONFIG   := signoff/chopamp.toml
 BENCHES  := noise loop refloop gain tone ripple corner offset supply startup
-GENERATED := build/chop_ctrl.vvp build/fc_stage_disturbed.sp build/fc_stage_probed.sp
+BENCH_COPIES := build/bench/chopamp.sp build/bench/fc_stage.sp build/bench/fc_stage_disturbed.sp \
+                build/bench/fc_stage_probed.sp
+GENERATED := build/chop_ctrl.vvp $(BENCH_COPIES)
 
 .PHONY: all build typical test test-scripts test-flow signoff clean run-model-records plots run-electrode run-duty run-crossings run-input-range run-offset-duty
 
@@ -15,11 +17,15 @@ include mk/runs.mk
 
 build: $(GENERATED) layout
 
-build/fc_stage_disturbed.sp: spice/fc_stage.sp scripts/disturb.tcl
-	tclsh scripts/disturb.tcl spice/fc_stage.sp $@
+# Bench copies of the parents, with their wire loads and test sources
+build/bench/%.sp: spice/%.sp scripts/bench_copy.tcl benches/chopamp_wrapper.inc
+	tclsh scripts/bench_copy.tcl $< $@ loaded
 
-build/fc_stage_probed.sp: spice/fc_stage.sp scripts/disturb.tcl
-	tclsh scripts/disturb.tcl spice/fc_stage.sp $@ probe
+build/bench/fc_stage_disturbed.sp: spice/fc_stage.sp scripts/bench_copy.tcl benches/chopamp_wrapper.inc
+	tclsh scripts/bench_copy.tcl $< $@ disturb
+
+build/bench/fc_stage_probed.sp: spice/fc_stage.sp scripts/bench_copy.tcl benches/chopamp_wrapper.inc
+	tclsh scripts/bench_copy.tcl $< $@ probe
 
 # Run every bench at the typical corner and print its figures
 typical: build
@@ -62,6 +68,7 @@ run-input-range: build
 
 test-scripts:
 	tclsh tests/test_scripts.tcl
+	tclsh tests/test_waves.tcl
 	tclsh tests/test_records.tcl
 
 test-flow:
@@ -75,7 +82,7 @@ signoff: build
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: build test-scripts test-valid-time test-flow test-logic test-rules rules signoff
+test: build test-scripts test-valid-time test-flow test-logic test-rules test-rule-mutations rules signoff
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 * Clocking path bench
 
-.include spice/clocking.sp
+.param cosim=1
+.include benches/chopamp_wrapper.inc
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -25,7 +26,8 @@ cco1 co1 0 0.5p
 cco2 co2 0 0.5p
 cfsel fsel 0 0.1p
 
-xdut vdd 0 vddd clk4k clk10k mode rstn ci1 ci1b ci2 ci2b co1 co2 fsel clocking
+xctrl clk4k clk10k mode rstn chop_sel fsel_sel vddd 0 chop_ctrl
+xdut vdd 0 vddd rstn chop_sel fsel_sel ci1 ci1b ci2 ci2b co1 co2 fsel clocking
 
 * hold copies in reset for the operating point, on their own supplies
 vvdd_hold vdd_hold 0 {vdd}
@@ -34,14 +36,18 @@ vlevel_high level_high_src 0 {vddd}
 vlevel_low level_low_src 0 0
 rlevel_high level_high_src level_high 1k
 rlevel_low level_low_src level_low 1k
-xop1 vdd_hold 0 vddd_hold level_high level_low level_low level_low op1_ci1 op1_ci1b op1_ci2 op1_ci2b op1_co1 op1_co2 op1_fsel
-+ clocking cosim=0
-xop2 vdd_hold 0 vddd_hold level_low level_high level_low level_low op2_ci1 op2_ci1b op2_ci2 op2_ci2b op2_co1 op2_co2 op2_fsel
-+ clocking cosim=0
-xop3 vdd_hold 0 vddd_hold level_low level_high level_high level_low op3_ci1 op3_ci1b op3_ci2 op3_ci2b op3_co1 op3_co2 op3_fsel
-+ clocking cosim=0
-xop4 vdd_hold 0 vddd_hold level_high level_low level_high level_low op4_ci1 op4_ci1b op4_ci2 op4_ci2b op4_co1 op4_co2 op4_fsel
-+ clocking cosim=0
+xctrl1 level_high level_low level_low level_low op1_chop op1_fsel_sel vddd_hold 0 chop_ctrl rtl=0
+xop1 vdd_hold 0 vddd_hold level_low op1_chop op1_fsel_sel op1_ci1 op1_ci1b op1_ci2 op1_ci2b op1_co1 op1_co2 op1_fsel
++ clocking
+xctrl2 level_low level_high level_low level_low op2_chop op2_fsel_sel vddd_hold 0 chop_ctrl rtl=0
+xop2 vdd_hold 0 vddd_hold level_low op2_chop op2_fsel_sel op2_ci1 op2_ci1b op2_ci2 op2_ci2b op2_co1 op2_co2 op2_fsel
++ clocking
+xctrl3 level_low level_high level_high level_low op3_chop op3_fsel_sel vddd_hold 0 chop_ctrl rtl=0
+xop3 vdd_hold 0 vddd_hold level_low op3_chop op3_fsel_sel op3_ci1 op3_ci1b op3_ci2 op3_ci2b op3_co1 op3_co2 op3_fsel
++ clocking
+xctrl4 level_high level_low level_high level_low op4_chop op4_fsel_sel vddd_hold 0 chop_ctrl rtl=0
+xop4 vdd_hold 0 vddd_hold level_low op4_chop op4_fsel_sel op4_ci1 op4_ci1b op4_ci2 op4_ci2b op4_co1 op4_co2 op4_fsel
++ clocking
 
 .control
 save v(vdd) v(vddd) v(ci1) v(ci1b) v(ci2) v(ci2b) v(co1) v(co2) v(fsel) i(vvdd) i(vvddd)

@@ -1,11 +1,7 @@
 * Gain at the filter corner
 .param cosim=1 sig_dc=0 sig_amp=5m sig_freq={mode ? 1000 : 350} duty=0.5 ref_electrode=10k supply_start=1
-.include spice/chopamp.sp
-.include spice/wires.sp
-.include spice/amp.sp
-.include spice/fc_stage.sp
-.include spice/clocking.sp
-.include spice/gmc_lpf.sp
+.include benches/chopamp_wrapper.inc
+.include build/bench/fc_stage.sp
 .include benches/fixture.inc
 
 .csparam tstop={settle_time + (mode ? 3m : 5.72m)}
@@ -13,7 +9,6 @@
 .control
 save v(aout) v(fout) v(ref) v(vdd) v(inp)
 tran 5u $&tstop 0 10u
-linearize v(aout) v(fout) v(ref) v(vdd) v(inp)
 let amp = v(aout) - v(ref)
 let out = v(fout) - v(ref)
 let ref_error = v(ref) - v(vdd)/2

@@ -1,5 +1,9 @@
 * Chopping testbench fixture
 
+* solve the transients with KLU
+* KLU breaks .noise, so the held-phase fixture keeps the default solver.
+.options klu
+
 * sequence parameters, whose defaults run no sequence
 * A bench that runs a sequence sets them after its include, because the last
 * .param of a name wins.
@@ -80,6 +84,6 @@ rrstn rstn_s rstn 1k
 .include benches/start_guess.inc
 
 * device with its loads
-xdut vdd 0 vddd inp ref aout fout clk4k clk10k mode rstn chopamp cosim={cosim}
+xdut vdd 0 vddd inp ref aout fout clk4k clk10k mode rstn chopamp
 cload aout 0 20p
 cfout fout 0 2p

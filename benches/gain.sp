@@ -1,11 +1,7 @@
 * Closed-loop gain at 100 Hz
 .param cosim=1 sig_dc=0 sig_amp=5m sig_freq=100 duty=0.5 ref_electrode=10k supply_start=1
-.include spice/chopamp.sp
-.include spice/wires.sp
-.include spice/amp.sp
-.include spice/fc_stage.sp
-.include spice/clocking.sp
-.include spice/gmc_lpf.sp
+.include benches/chopamp_wrapper.inc
+.include build/bench/fc_stage.sp
 .include benches/fixture.inc
 
 .csparam settled={settle_time}
@@ -21,7 +17,6 @@ meas tran inp_dc avg inp_ref from=$&settled to=$&tstop
 let inp_dc_mv = inp_dc * 1000
 echo "inp_dc_mv = $&inp_dc_mv"
 
-linearize v(aout) v(fout) v(ref) v(vdd) v(inp)
 let amp = v(aout) - v(ref)
 let out = v(fout) - v(ref)
 let ref_error = v(ref) - v(vdd)/2

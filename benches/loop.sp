@@ -1,9 +1,7 @@
 * Loop gain of the gain-of-10 amplifier
-.param phase=1 electrode=1 probe_v=1 probe_i=0 signal=0 filter_mode=0
-.include spice/fc_stage.sp
-.include spice/clocking.sp
-.include spice/gmc_lpf.sp
-.include spice/wires.sp
+.param phase=1 electrode=1 probe_v=1 probe_i=0 signal=0 filter_mode=0 cosim=0
+.include benches/chopamp_wrapper.inc
+.include build/bench/fc_stage.sp
 .include benches/dc_fixture.inc
 vmode mode_s 0 {filter_mode*vddd}
 rmode mode_s mode 1k

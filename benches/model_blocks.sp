@@ -1,10 +1,8 @@
 * Block runs for the real-number model
-.param phase=0 electrode=10k probe_v=0 probe_i=0 signal=0 filter_mode={mode}
+.param phase=0 electrode=10k probe_v=0 probe_i=0 signal=0 filter_mode={mode} cosim=0
 .param dist_dc=0 dist_amp=0 dist_freq=100 dist_ac=0
-.include build/fc_stage_disturbed.sp
-.include spice/clocking.sp
-.include spice/gmc_lpf.sp
-.include spice/wires.sp
+.include benches/chopamp_wrapper.inc
+.include build/bench/fc_stage_disturbed.sp
 .include benches/dc_fixture.inc
 vmode mode_s 0 {filter_mode*vddd}
 rmode mode_s mode 1k

@@ -1,11 +1,7 @@
 * Input noise, choppers held in each phase
-.param phase=1
-.include spice/chopamp.sp
-.include spice/wires.sp
-.include spice/amp.sp
-.include spice/fc_stage.sp
-.include spice/clocking.sp
-.include spice/gmc_lpf.sp
+.param phase=1 cosim=0
+.include benches/chopamp_wrapper.inc
+.include build/bench/fc_stage.sp
 .include benches/dc_fixture.inc
 vmode mode_s 0 {mode*vddd}
 rmode mode_s mode 1k
@@ -16,7 +12,7 @@ cbody body 0 200p
 vsig sig body dc 0 ac 1
 rsig sig inp 10k noisy=0
 
-xdut vdd 0 vddd inp ref aout fout clk4k clk10k mode rstn chopamp cosim=0
+xdut vdd 0 vddd inp ref aout fout clk4k clk10k mode rstn chopamp
 
 .include benches/start_guess.inc
 cload aout 0 20p

@@ -1,17 +1,13 @@
 * Residual offset
 .param cosim=1 sig_dc=0 sig_amp=0 sig_freq=100 duty=0.5 ref_electrode=10k supply_start=1
-.include spice/chopamp.sp
-.include spice/wires.sp
-.include spice/amp.sp
-.include build/fc_stage_probed.sp
-.include spice/clocking.sp
-.include spice/gmc_lpf.sp
+.include benches/chopamp_wrapper.inc
+.include build/bench/fc_stage_probed.sp
 .include benches/fixture.inc
 
 .csparam tstop={mode ? 0.75m : 1.25m}
 
 .control
-save v(aout) v(fout) v(ref) v(vdd) i(v.xdut.xamp.xstage.vic1) i(v.xdut.xamp.xstage.vic2)
+save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1) i(v.xdut.xamp.xstage.vic1) i(v.xdut.xamp.xstage.vic2)
 tran 2u $&tstop 0 5u
 
 * cascode currents at the end of the run
@@ -30,10 +26,13 @@ let filter_uv = (v(fout)[0] - v(aout)[0]) * 1e5
 echo "filter_uv = $&filter_uv"
 
 * amplifier offset at AOUT over whole chop periods
-linearize v(aout) v(ref) v(vdd)
 let amp = v(aout) - v(ref)
+let out = v(fout) - v(ref)
 let ref_error = v(ref) - v(vdd)/2
+let amp_error = amp - 10 * (v(inp) - v(ref))
+let out_error = out - 10 * (v(inp) - v(ref))
+let phase = v(xdut.ci1)
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt amp ref_error
+wrdata offset.txt amp ref_error amp_error out_error phase
 .endc

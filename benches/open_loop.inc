@@ -11,12 +11,13 @@ rsig sig inp 10k
 * blocks as at the top, with amp's leaves placed here
 xbias vdd 0 vbp vbpc vbn vbnc ilpf bias_gen
 xref vdd 0 ref ref vbp vbpc vbn vbnc ref_buf
-xclk vdd 0 vddd clk4k clk10k mode rstn ci1 ci1b ci2 ci2b co1 co2 fsel clocking cosim=0
+xctrl clk4k clk10k mode rstn chop_sel fsel_sel vddd 0 chop_ctrl
+xclk vdd 0 vddd rstn chop_sel fsel_sel ci1 ci1b ci2 ci2b co1 co2 fsel clocking
 xstage inp fb outp outn ci1 ci1b ci2 ci2b co1 co2 vbp vbpc vbn vbnc vdd 0 fc_stage
 xout outp outn aout vbp vbpc vbn vbnc vdd 0 out_ab
 xfb aout_fb fb ref 0 fb_net
 xlpf vdd 0 aout ref fout fsel ilpf gmc_lpf
-xwires inp fb aout ref ci1 ci1b ci2 ci2b co1 co2 vbp vbpc vbn vbnc ilpf 0 wires
+xwires inp fb aout ref ci1 ci1b ci2 ci2b co1 co2 vbp vbpc vbn vbnc ilpf 0 wires_chopamp
 cload aout 0 20p
 cfout fout 0 2p
 cref ref 0 20p

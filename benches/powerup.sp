@@ -1,11 +1,7 @@
 * Time to a valid FOUT after power-up
 .param cosim=1 sig_dc=0 sig_amp=5m sig_freq=100 duty=0.5 ref_electrode=10k supply_start=0
-.include spice/chopamp.sp
-.include spice/wires.sp
-.include spice/amp.sp
-.include spice/fc_stage.sp
-.include spice/clocking.sp
-.include spice/gmc_lpf.sp
+.include benches/chopamp_wrapper.inc
+.include build/bench/fc_stage.sp
 .include benches/fixture.inc
 
 * ramp VDD from 0 over 5 ms with VDDD up, and release RSTN at the end of the ramp

@@ -1,18 +1,14 @@
 * Chopping ripple at FOUT
 .param cosim=1 sig_dc=0 sig_amp=0 sig_freq=100 duty=0.5 ref_electrode=10k supply_start=1
 .param dist_dc=1m dist_amp=0 dist_freq=100 dist_ac=0
-.include spice/chopamp.sp
-.include spice/wires.sp
-.include spice/amp.sp
-.include build/fc_stage_disturbed.sp
-.include spice/clocking.sp
-.include spice/gmc_lpf.sp
+.include benches/chopamp_wrapper.inc
+.include build/bench/fc_stage_disturbed.sp
 .include benches/fixture.inc
 
 .csparam tstop={mode ? 4m : 8m}
 
 .control
-save v(aout) v(fout) v(ref) v(vdd) v(inp)
+save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1) v(xdut.xamp.xstage.g1_dist) v(xdut.xamp.xstage.g1)
 tran 5u $&tstop 0 10u
 
 * DC at the input over the window
@@ -21,11 +17,20 @@ meas tran inp_dc avg inp_ref from=1.5m to=$&tstop
 let inp_dc_mv = inp_dc * 1000
 echo "inp_dc_mv = $&inp_dc_mv"
 
-linearize v(aout) v(fout) v(ref) v(vdd)
+* data on the simulator's own points, so that no feedthrough spike is lost
 let amp = v(aout) - v(ref)
 let out = v(fout) - v(ref)
 let ref_error = v(ref) - v(vdd)/2
+let phase = v(xdut.ci1)
+
+* test source across its own terminals
+let dist = v(xdut.xamp.xstage.g1_dist) - v(xdut.xamp.xstage.g1)
+
+* outputs against ten times the input and the held-phase source
+* At t = 0 the held phase puts the 1 mV source at the input with either sign.
+let amp_error = abs(amp - 10 * (v(inp) - v(ref))) - 10 * abs(dist)
+let out_error = abs(out - 10 * (v(inp) - v(ref))) - 10 * abs(dist)
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.txt amp out ref_error
+wrdata ripple.txt amp out ref_error amp_error out_error phase dist
 .endc

@@ -1,27 +1,25 @@
 * Tone at the pair
 .param cosim=1 sig_dc=0 sig_amp=0 sig_freq=100 duty=0.5 ref_electrode=10k supply_start=1
 .param dist_dc=0 dist_amp=1m dist_freq=100 dist_ac=0
-.include spice/chopamp.sp
-.include spice/wires.sp
-.include spice/amp.sp
-.include build/fc_stage_disturbed.sp
-.include spice/clocking.sp
-.include spice/gmc_lpf.sp
+.include benches/chopamp_wrapper.inc
+.include build/bench/fc_stage_disturbed.sp
 .include benches/fixture.inc
 
 .csparam tstop={settle_time + 10m}
 
 .control
-save v(aout) v(fout) v(ref) v(vdd) v(inp)
+save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.xamp.xstage.g1_dist) v(xdut.xamp.xstage.g1)
 tran 5u $&tstop 0 10u
-linearize v(aout) v(fout) v(ref) v(vdd) v(inp)
 let amp = v(aout) - v(ref)
 let out = v(fout) - v(ref)
 let ref_error = v(ref) - v(vdd)/2
 * outputs against ten times the input, which holds the DC that a bench sets
 let amp_error = amp - 10 * (v(inp) - v(ref))
 let out_error = out - 10 * (v(inp) - v(ref))
+
+* test source across its own terminals
+let dist = v(xdut.xamp.xstage.g1_dist) - v(xdut.xamp.xstage.g1)
 set wr_singlescale
 set wr_vecnames
-wrdata tone.txt amp out ref_error amp_error out_error
+wrdata tone.txt amp out ref_error amp_error out_error dist
 .endc

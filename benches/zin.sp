@@ -1,11 +1,7 @@
 * Input impedance at 10 Hz
 .param cosim=1 sig_dc=0 sig_amp=0 sig_freq=100 duty=0.5 ref_electrode=10k supply_start=1
-.include spice/chopamp.sp
-.include spice/wires.sp
-.include spice/amp.sp
-.include spice/fc_stage.sp
-.include spice/clocking.sp
-.include spice/gmc_lpf.sp
+.include benches/chopamp_wrapper.inc
+.include build/bench/fc_stage.sp
 .include benches/fixture.inc
 
 * method: INP current over whole chop periods at +10 and -10 mV of DC for R, the charge of the 20 mV step between them for C

@@ -3,7 +3,9 @@
 # Averages each named vector over the largest whole number of chop periods
 # that fits between -from and the end of the run, or takes its peak-to-peak
 # span there with -statistic pp, or the mean of each chop period's own span
-# with -statistic period_pp, and prints it times its scale. Usage:
+# with -statistic period_pp, on the simulator's own points, and prints it
+# times its scale. -source fails the run unless a vector's window mean is the
+# one intended, and -phase unless a chop phase toggled in every period. Usage:
 #   tclsh scripts/chop_average.tcl -file offset.txt -period 250u,100u -from 1m \
 #       -figure vos_uv:amp:1e5
 
@@ -55,19 +57,27 @@ proc chop_average::main {argv} {
     set period [wave::seconds [wave::by_mode [dict get $options -period]]]
     set from [wave::seconds [wave::by_mode [dict get $options -from]]]
     set table [wave::read $path]
-    set times [lindex [dict values $table] 0]
-    lassign [wave::window_start $times $period $from] index count
-    puts "note: $statistic over $count whole chop periods of [format %g $period] s"
-    wave::check_state $table $path $index $options
+    lassign [wave::window $table $period $from] window count
+    set times [lindex [dict values $window] 0]
+    puts "note: $statistic over $count whole chop periods of [format %g $period] s, on [llength $times] points"
+    wave::check_start $table $path $options
+    wave::check_drift $window $path 0 $options
+    foreach spec [dict get $options phases] {
+        wave::check_phase $spec $window $count $path
+    }
+    foreach spec [dict get $options sources] {
+        wave::check_source $spec [mean $times [wave::column $window [lindex $spec 0] $path] 0] $path
+    }
     foreach figure [dict get $options figures] {
-        lassign $figure name vector scale
-        set values [wave::column $table $vector $path]
+        lassign $figure name vector scale reference
+        if {$reference ne ""} { error "figure $name: a reference vector needs fourier.tcl" }
+        set values [wave::column $window $vector $path]
         if {$statistic eq "mean"} {
-            set value [mean $times $values $index]
+            set value [mean $times $values 0]
         } elseif {$statistic eq "pp"} {
-            set value [span $values $index]
+            set value [span $values 0]
         } else {
-            set value [period_span $times $values $index $count $period]
+            set value [period_span $times $values 0 $count $period]
         }
         puts [format "%s = %.6g" $name [expr {$value * $scale}]]
     }

@@ -1,9 +1,12 @@
 # Amplitude at one frequency
 #
 # Takes the Fourier coefficient of each named vector at -freq over the largest
-# whole number of its periods between -from and the end of the run, and prints
-# the amplitude times its scale. Usage:
+# whole number of its periods between -from and the end of the run, on the
+# simulator's own points, and prints the amplitude times its scale, or with a
+# reference vector the ratio of the two amplitudes times the scale. -source
+# fails the run unless a vector's amplitude is the one intended. Usage:
 #   tclsh scripts/fourier.tcl -file gain.txt -freq 100 -from 5m -figure amp:amp:200
+#   tclsh scripts/fourier.tcl -file tone.txt -freq 100 -figure leak_pct:out:10:dist -source dist:1m:0.01
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -37,13 +40,23 @@ proc fourier::main {argv} {
     }
     set from [wave::seconds [wave::by_mode [dict get $options -from]]]
     set table [wave::read $path]
-    set times [lindex [dict values $table] 0]
-    lassign [wave::window_start $times [expr {1.0 / $frequency}] $from] index count
-    puts "note: Fourier amplitude at $frequency Hz over $count whole periods"
-    wave::check_state $table $path $index $options
+    lassign [wave::window $table [expr {1.0 / $frequency}] $from] window count
+    set times [lindex [dict values $window] 0]
+    puts "note: Fourier amplitude at $frequency Hz over $count whole periods, on [llength $times] points"
+    wave::check_start $table $path $options
+    wave::check_drift $window $path 0 $options
+    foreach spec [dict get $options sources] {
+        wave::check_source $spec [amplitude $times [wave::column $window [lindex $spec 0] $path] 0 $frequency] $path
+    }
+    if {[llength [dict get $options phases]]} { error "-phase needs chop periods: use chop_average.tcl" }
     foreach figure [dict get $options figures] {
-        lassign $figure name vector scale
-        set value [amplitude $times [wave::column $table $vector $path] $index $frequency]
+        lassign $figure name vector scale reference
+        set value [amplitude $times [wave::column $window $vector $path] 0 $frequency]
+        if {$reference ne ""} {
+            set base [amplitude $times [wave::column $window $reference $path] 0 $frequency]
+            if {$base <= 0} { error "$reference has no amplitude at $frequency Hz to divide by" }
+            set value [expr {$value / $base}]
+        }
         puts [format "%s = %.6g" $name [expr {$value * $scale}]]
     }
 }

@@ -144,16 +144,27 @@ proc noise_split::input_noise {path fchop chopped {only {}}} {
     }
 
     # Refer each device at its own frequency
+    # A chopped prefix that matches no device would leave its devices counted at
+    # 10 Hz under another name, so every prefix must match.
     set total 0.0
     set hits 0
+    foreach prefix $chopped { set matched($prefix) 0 }
     foreach device $devices {
         set path_name [string range $device [expr {[string first . $device] + 1}] end]
+        foreach prefix $chopped {
+            if {[prefixed $path_name [list $prefix]]} { incr matched($prefix) }
+        }
         if {[llength $only] && ![prefixed $path_name $only]} continue
         set f [expr {[prefixed $path_name $chopped] ? $fchop : $low_hz}]
         set gain [expr {[at $freqs $out $f] / [at $freqs $in $f]}]
         set v [expr {[at $freqs [lindex $columns [lsearch -exact $names $device]] $f] / $gain}]
         set total [expr {$total + $v * $v}]
         incr hits
+    }
+    foreach prefix $chopped {
+        if {$matched($prefix) == 0} {
+            error "$path: the chopped instance $prefix matches no device, so it would be counted at 10 Hz"
+        }
     }
     if {[llength $only] && $hits == 0} {
         error "$path: no device under [join $only {, }]"

@@ -48,17 +48,44 @@ proc wave::column {table name path} {
     return [dict get $table $name]
 }
 
-# Return the index where a window of whole periods ending at the last point starts
-proc wave::window_start {times period from} {
+# Return the window of whole periods that ends at the last point, and their count
+# The window is a copy of the table that starts exactly at the window start,
+# with its first row interpolated between the simulator's own points, so that
+# no peak or edge is lost to a resampling grid.
+proc wave::window {table period from} {
+    set times [lindex [dict values $table] 0]
     set end [lindex $times end]
     set count [expr {int(floor(($end - $from) / $period + 1e-6))}]
     if {$count < 1} {
         error "no whole period of [format %g $period] s between [format %g $from] s and the end at [format %g $end] s"
     }
     set start [expr {$end - $count * $period}]
+    list [cut $table $start] $count
+}
 
-    # Start on the nearest sample, which must lie within 1% of a period
-    list [nearest $times $start [expr {0.01 * $period}] "the window start at"] $count
+# Return the table from time start on, its first row interpolated
+proc wave::cut {table start} {
+    set times [lindex [dict values $table] 0]
+    set slack [expr {1e-9 * ([lindex $times end] - [lindex $times 0])}]
+    if {$start < [lindex $times 0] - $slack} {
+        error "the window start at [format %g $start] s lies before the first sample at [format %g [lindex $times 0]] s"
+    }
+    set index [lsearch -sorted -real -bisect $times $start]
+    if {$index < 0} { set index 0 }
+    set t0 [lindex $times $index]
+    set window [dict create]
+    if {abs($t0 - $start) <= $slack || $index + 1 >= [llength $times]} {
+        dict for {name values} $table { dict set window $name [lrange $values $index end] }
+        return $window
+    }
+    set t1 [lindex $times $index+1]
+    set share [expr {($start - $t0) / ($t1 - $t0)}]
+    dict for {name values} $table {
+        set v0 [lindex $values $index]
+        set first [expr {$v0 + $share * ([lindex $values $index+1] - $v0)}]
+        dict set window $name [linsert [lrange $values $index+1 end] 0 $first]
+    }
+    return $window
 }
 
 # Return the index of the sample nearest to time, or fail if none lies within slack
@@ -74,13 +101,69 @@ proc wave::nearest {times time slack what} {
     return $index
 }
 
-# Read "name:vector:scale" into a list of three
+# Read "name:vector:scale[:reference]" into a list of four
 proc wave::figure_spec {text} {
     set parts [split $text :]
-    if {[llength $parts] != 3 || ![string is double -strict [lindex $parts 2]]} {
-        error "figure '$text' is not name:vector:scale"
+    if {[llength $parts] < 3 || [llength $parts] > 4 || ![string is double -strict [lindex $parts 2]]
+        || ([llength $parts] == 4 && [lindex $parts 3] eq "")} {
+        error "figure '$text' is not name:vector:scale\[:reference\]"
     }
-    return $parts
+    lassign $parts name vector scale reference
+    list $name $vector $scale $reference
+}
+
+# Read "vector:expected:share" for a check of an injected source
+proc wave::source_spec {text} {
+    set parts [split $text :]
+    if {[llength $parts] != 3} { error "source check '$text' is not vector:expected:share" }
+    lassign $parts vector expected share
+    set expected [number $expected]
+    set share [number $share]
+    if {$expected == 0 || $share <= 0} { error "source check '$text' needs a non-zero value and a positive share" }
+    list $vector $expected $share
+}
+
+# Fail unless a source's measured value lies within share of its intended value
+proc wave::check_source {spec value path} {
+    lassign $spec vector expected share
+    if {abs($value - $expected) > $share * abs($expected)} {
+        error [format "%s reads %.4g mV, not %.4g mV within %.3g %%: the injected source is not there as intended" \
+            $vector [expr {$value * 1e3}] [expr {$expected * 1e3}] [expr {$share * 100}]]
+    }
+    puts [format "note: %s reads %.5g mV (intended %.4g mV)" $vector [expr {$value * 1e3}] [expr {$expected * 1e3}]]
+}
+
+# Read "vector:swing" for a check that a chop phase toggled
+proc wave::phase_spec {text} {
+    set parts [split $text :]
+    if {[llength $parts] != 2} { error "phase check '$text' is not vector:swing" }
+    lassign $parts vector swing
+    list $vector [number $swing]
+}
+
+# Fail unless a phase line toggles twice in each of count whole periods
+# A boundary may split one edge, so one edge more or less is accepted.
+proc wave::check_phase {spec window count path} {
+    lassign $spec vector swing
+    set values [column $window $vector $path]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high - $low < $swing} {
+        error [format "%s swings by %.3g V in the window, less than %.3g V: the chop phases did not toggle" \
+            $vector [expr {$high - $low}] $swing]
+    }
+    set level [expr {0.5 * ($high + $low)}]
+    set edges 0
+    set above [expr {[lindex $values 0] > $level}]
+    foreach value [lrange $values 1 end] {
+        set now [expr {$value > $level}]
+        if {$now != $above} { incr edges }
+        set above $now
+    }
+    if {abs($edges - 2 * $count) > 1} {
+        error "$vector has $edges edges in $count chop periods, not [expr {2 * $count}]: the chop phases did not toggle at the chop clock"
+    }
+    puts "note: $vector has $edges edges in $count chop periods"
 }
 
 # Read a time such as 250u or 1e-3
@@ -220,6 +303,12 @@ proc wave::drift {times values index frequency {period 0}} {
 
 # Check the state at t = 0 and the drift over the window, or fail
 proc wave::check_state {table path index options} {
+    check_start $table $path $options
+    check_drift $table $path $index $options
+}
+
+# Check the state at t = 0, or fail
+proc wave::check_start {table path options} {
     set times [lindex [dict values $table] 0]
     foreach spec [dict get $options starts] {
         lassign $spec vector expected tolerance
@@ -233,6 +322,11 @@ proc wave::check_state {table path index options} {
         }
         puts [format "note: %s at t = 0 is %.4g mV (intended %.4g mV)" $vector [expr {$value * 1e3}] [expr {$expected * 1e3}]]
     }
+}
+
+# Check the drift over samples index..end, or fail
+proc wave::check_drift {table path index options} {
+    set times [lindex [dict values $table] 0]
     foreach spec [dict get $options drifts] {
         lassign $spec vector limit frequency period
         set change [drift $times [column $table $vector $path] $index $frequency $period]
@@ -250,9 +344,15 @@ proc wave::options {argv defaults} {
     set figures {}
     set starts {}
     set drifts {}
+    set sources {}
+    set phases {}
     foreach {key value} $argv {
         if {$key eq "-figure"} {
             lappend figures [figure_spec $value]
+        } elseif {$key eq "-source"} {
+            lappend sources [source_spec $value]
+        } elseif {$key eq "-phase"} {
+            lappend phases [phase_spec $value]
         } elseif {$key eq "-start"} {
             lappend starts [start_spec $value]
         } elseif {$key eq "-drift"} {
@@ -268,6 +368,8 @@ proc wave::options {argv defaults} {
     dict set options figures $figures
     dict set options starts $starts
     dict set options drifts $drifts
+    dict set options sources $sources
+    dict set options phases $phases
     if {[dict get $options -dir] eq ""} {
         if {![info exists ::env(SIGNOFF_DIR)]} { error "no -dir and no SIGNOFF_DIR" }
         dict set options -dir $::env(SIGNOFF_DIR)

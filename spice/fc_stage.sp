@@ -5,14 +5,4 @@ xpair g1 g2 f1 f2 vbp vbpc vdd fc_pair
 xsink f1 f2 vbn vss fc_sink
 xco f1 f2 c1 c2 co1 co2 vss chop_out
 xload c1 c2 outp outn vbnc vdd vss fc_load
-
-* wire load estimates between the leaves, 0.1 fF/um
-cg1 g1 vss 10f
-cg2 g2 vss 10f
-cf1 f1 vss 15f
-cf2 f2 vss 15f
-cc1 c1 vss 10f
-cc2 c2 vss 10f
-coutp outp vss 20f
-coutn outn vss 20f
 .ends

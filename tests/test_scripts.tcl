@@ -41,7 +41,7 @@ lassign [run chop_average.tcl [list -dir $cases -file square_offset.txt -period 
 check "a mode-dependent period without a mode fails" [expr {$code != 0}] $output
 
 puts "testing noise_split.tcl"
-set chopped xdut.xamp.xstage.xci,xdut.xamp.xstage.xpair,xdut.xamp.xstage.xsink,xdut.xamp.xstage.xco
+set chopped xdut.xamp.xstage.xpair
 lassign [run noise_split.tcl [list -dir [file join $cases noise_a] -fchop 4000 -chopped $chopped]] code output
 check "phase 1 adds 100, 30 and 40 nV to 111.8 nV" [expr {$code == 0 && [near [figure $output in_nv_phase1] 111.8 0.2]}] $output
 check "phase 2 adds 50, 30 and 40 nV to 70.7 nV" [near [figure $output in_nv_phase2] 70.71 0.1] $output
@@ -49,8 +49,12 @@ check "the worse phase is printed when it comes first" [near [figure $output in_
 check "the output says it is an estimate from .noise" [string match "*estimate from .noise*" $output] $output
 lassign [run noise_split.tcl [list -dir [file join $cases noise_b] -fchop 4000 -chopped $chopped]] code output
 check "the worse phase is printed when it comes second" [expr {$code == 0 && [near [figure $output in_nv] 111.8 0.2]}] $output
-lassign [run noise_split.tcl [list -dir [file join $cases noise_a] -fchop 4000 -chopped xdut.xamp.xstage.xci]] code output
-check "a chopped device counted at 10 Hz reads 200 nV" [near [figure $output in_nv_phase1] [expr {sqrt(200.0**2 + 30**2 + 40**2)}] 0.3] $output
+lassign [run noise_split.tcl [list -dir [file join $cases noise_a] -fchop 4000 -chopped xdut.xamp.xstage.xload]] code output
+check "the pair counted at 10 Hz and the load at 4 kHz read 204.1 nV" [expr {$code == 0 && [near [figure $output in_nv_phase1] [expr {sqrt(200.0**2 + 6.25**2 + 40**2)}] 0.3]}] $output
+lassign [run noise_split.tcl [list -dir [file join $cases noise_a] -fchop 4000 -chopped $chopped,xdut.xamp.xstage.xpairs]] code output
+check "a chopped instance that matches no device fails" [expr {$code != 0 && [figure $output in_nv] eq ""}] $output
+lassign [run noise_split.tcl [list -dir [file join $cases noise_a] -fchop 4000 -chopped xdut.xstage.xpair]] code output
+check "a flattened first stage whose prefix matches nothing fails" [expr {$code != 0 && [figure $output in_nv] eq ""}] $output
 lassign [run noise_split.tcl [list -dir [file join $cases noise_a] -chopped $chopped] 1] code output
 check "mode 1 counts chopped devices at 10 kHz" [near [figure $output in_nv_phase1] [expr {sqrt(80.0**2 + 30**2 + 40**2)}] 0.2] $output
 lassign [run noise_split.tcl [list -dir [file join $cases noise_garbled] -fchop 4000 -chopped $chopped]] code output
@@ -132,6 +136,16 @@ check "the third poles read 3 kHz and 5 kHz" [expr {[near [figure $output FILTER
 check "the feedthrough reads -0.005 above 40 kHz" [expr {[near [figure $output FEED_0] -0.005 0.0002] && [near [figure $output FEED_HZ_0] 40e3 2e3]}] $output
 check "the pair's sign with CHOP high reads negative" [expr {[figure $output PAIR_SIGN] == -1}] $output
 check "the held phases split into 15.0 uV at the pair and 5 uV after" [expr {[near [figure $output VOS_PAIR] 15.015e-6 0.1e-6] && [near [figure $output VOS_OUT] 5e-6 0.1e-6]}] $output
+check "the fitted model holds +0.2 mV with CHOP low and -0.1 mV with CHOP high" \
+    [expr {[near [figure $output check_model_aout_mv_0] 0.2 1e-4] && [near [figure $output check_model_aout_mv_1] -0.1 1e-4]}] $output
+foreach {name sign offset} {pair_offset -1 300.3e-6 pair_offset_plus 1 -300.3e-6} {
+    lassign [run model_fit.tcl [list [file join $models $name]]] code output
+    check "$name: +3.1 and -2.9 mV held with a pair sign of $sign give [format %+.1f [expr {$offset * 1e6}]] uV at the pair" \
+        [expr {$code == 0 && [figure $output PAIR_SIGN] == $sign && [near [figure $output VOS_PAIR] $offset 0.1e-6]
+               && [near [figure $output VOS_OUT] 10.01e-6 0.05e-6]}] $output
+    check "$name: the fitted model holds +3.1 mV with CHOP low and -2.9 mV with CHOP high" \
+        [expr {[near [figure $output check_model_aout_mv_0] 3.1 1e-4] && [near [figure $output check_model_aout_mv_1] -2.9 1e-4]}] $output
+}
 foreach {name what} {same_sign "a pair transfer that keeps its sign" stuck "a chop phase that did not change"
                      inverted "an inverting filter" garbled "a garbled block log" missing "a missing folder"} {
     lassign [run model_fit.tcl [list [file join $models $name]]] code output
