@@ -5,7 +5,14 @@
 .include build/bench/fc_stage_disturbed.sp
 .include benches/fixture.inc
 
-.csparam tstop={mode ? 4m : 8m}
+* start the filter where chopping will hold it
+* The held-phase operating point puts the 1 mV source at the input, 10 mV at
+* AOUT, which chopping then averages away. Holding FOUT and the biquad's first
+* integrator at REF in the operating point saves the wait for the filter to ring
+* down from there.
+.ic v(fout)={vdd/2 + 10*sig_dc} v(xdut.xlpf.mid)={vdd/2 + 10*sig_dc}
+
+.csparam tstop={mode ? 3m : 5m}
 
 .control
 save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1) v(xdut.xamp.xstage.g1_dist) v(xdut.xamp.xstage.g1)
@@ -13,7 +20,7 @@ tran 5u $&tstop 0 10u
 
 * DC at the input over the window
 let inp_ref = v(inp) - v(ref)
-meas tran inp_dc avg inp_ref from=1.5m to=$&tstop
+meas tran inp_dc avg inp_ref from=1m to=$&tstop
 let inp_dc_mv = inp_dc * 1000
 echo "inp_dc_mv = $&inp_dc_mv"
 
@@ -26,10 +33,10 @@ let phase = v(xdut.ci1)
 * test source across its own terminals
 let dist = v(xdut.xamp.xstage.g1_dist) - v(xdut.xamp.xstage.g1)
 
-* outputs against ten times the input and the held-phase source
+* AOUT against ten times the input and the held-phase source, FOUT against ten times the input
 * At t = 0 the held phase puts the 1 mV source at the input with either sign.
 let amp_error = abs(amp - 10 * (v(inp) - v(ref))) - 10 * abs(dist)
-let out_error = abs(out - 10 * (v(inp) - v(ref))) - 10 * abs(dist)
+let out_error = out - 10 * (v(inp) - v(ref))
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.txt amp out ref_error amp_error out_error phase dist

@@ -5,7 +5,9 @@
 .include build/bench/fc_stage_disturbed.sp
 .include benches/fixture.inc
 
-.csparam tstop={settle_time + 10m}
+* wait for chopping to settle from the held phase, then one 100 Hz period
+* The tone at the pair is chopped away, so FOUT starts near its orbit.
+.csparam tstop={(mode ? 1m : 2m) + 10m}
 
 .control
 save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.xamp.xstage.g1_dist) v(xdut.xamp.xstage.g1)

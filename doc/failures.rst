@@ -282,3 +282,31 @@ bench therefore compares the mean span of each chop period (``-statistic
 period_pp`` of ``scripts/chop_average.tcl``) and prints the span of the
 whole window beside it. The ripple row keeps the span of the whole window,
 which includes the steps.
+
+Timestep too small at REF with a loose truncation tolerance
+-----------------------------------------------------------
+
+With ``xtrtol = 50`` in the sign-off options (the truncation-error factor
+that stands for trtol once XSPICE devices are present) the ECG gain run at tt
+stopped on "timestep too small" at REF 20 ns after the chop edge at
+2.9375 ms, with and without KLU, and the EMG tone run at tt at 9.625 ms. The
+same decks ran through at ``xtrtol = 20``, and trapezoidal integration at
+``xtrtol = 50`` stopped at 75 us. At ``xtrtol = 100`` with trapezoidal
+integration the run finished, but FOUT moved by 0.72 mV and AOUT's mean by
+0.63 mV against the committed settings, so it was dropped. The options are
+``xtrtol = 20`` for every bench, and the chopping transients add KLU through
+``benches/fixture.inc``. A deck's own ``.options xtrtol`` line does not
+override the value that signoff's header sets first (the accepted points did
+not change), so the factor lives in ``signoff/chopamp.toml``.
+
+Filter ringing from the operating point
+---------------------------------------
+
+The gain bench waited 6 ms (9 ms at ss_cold) in ECG before its 100 Hz
+window, because the operating point leaves the biquad at rest where the
+steady 100 Hz response has FOUT 22 mV (33 mV at ss_cold) below REF at
+t = 0, and that step rings down with the biquad's own time constant. A
+first orbit start set the first integrator from C2/G2 = 1/(w0 Q), which is
+C1/G1; the FOUT start was right but the slope was not, and the run at
+ss_cold drifted by 3.7 mV. With C2/G2 = Q/w0 the integrator starts where the
+orbit has it.

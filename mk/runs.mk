@@ -12,7 +12,7 @@ RUNS_CORNERS := tt,ss_cold,ff_hot
 RUNS_MODES   := mode=0,1
 RUNS_JOBS    ?= 3
 
-.PHONY: run-psrr run-zin run-powerup run-mode-change run-clock-stop run-reset-release run-datasheet test-valid-time
+.PHONY: run-psrr run-zin run-powerup run-mode-change run-clock-stop run-reset-release run-datasheet test-valid-time run-dead-source
 
 # Each run simulates both modes at the three locked corners, at most RUNS_JOBS at once
 run-psrr: build/chop_ctrl.vvp layout
@@ -39,6 +39,18 @@ run-reset-release: build/chop_ctrl.vvp layout
 		--out build/runs/reset_release
 
 run-datasheet: run-psrr run-zin run-powerup run-mode-change run-clock-stop run-reset-release
+
+# Tone and ripple at tt in both modes on a copy whose test source is dead
+# Both benches must print no figure. The copy holds the committed files only.
+DEAD_SOURCE := build/runs/dead_source
+run-dead-source:
+	rm -rf $(DEAD_SOURCE)
+	mkdir -p $(DEAD_SOURCE)/tree
+	git ls-files | tar -cf - -T - | tar -xf - -C $(DEAD_SOURCE)/tree
+	patch -p1 -d $(DEAD_SOURCE)/tree -i $(CURDIR)/tests/faults/dead_source.patch
+	$(MAKE) -C $(DEAD_SOURCE)/tree build
+	cd $(DEAD_SOURCE)/tree && $(SIGNOFF) sim signoff/chopamp.toml tone ripple -j 4 --corner tt --at $(RUNS_MODES) \
+		--out ../sim 2>&1 | tee ../dead_source.log
 
 # Test the time-to-valid script on its own waveforms
 test-valid-time:

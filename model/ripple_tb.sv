@@ -51,6 +51,16 @@ module ripple_tb #(
         end
     end
 
+    // start the filter at REF, where chopping will hold it, as the transistor bench does
+    // The model takes its DC state at the first step, with the held phase's
+    // 10 mV at AOUT in the biquad.
+    initial if (PHASE < 0) begin
+        #1;
+        dut.band = 0.0;
+        dut.low = 0.0;
+        dut.mirror = 0.0;
+    end
+
     // release reset at 40 us
     initial if (PHASE < 0) #40000 rstn = 1'b1;
 

@@ -220,21 +220,36 @@ proc wave::number {text} {
 
 # Return the means of values over whole periods from sample index on, as
 # lists of period centres and means
+# Period boundaries fall at whole periods from the first sample, between the
+# simulator's points where they will, and the trapezoid is split there.
 proc wave::period_means {times values index period} {
+    set start [lindex $times $index]
+    set count [expr {int(floor(([lindex $times end] - $start) / $period + 1e-6))}]
     set centres {}
     set means {}
-    set start [lindex $times $index]
     set area 0.0
+    set k 1
+    set boundary [expr {$start + $period}]
     set last [expr {[llength $times] - 1}]
-    for {set i $index} {$i < $last} {incr i} {
+    for {set i $index} {$i < $last && $k <= $count} {incr i} {
         set t0 [lindex $times $i]
         set t1 [lindex $times $i+1]
-        set area [expr {$area + 0.5 * ($t1 - $t0) * ([lindex $values $i] + [lindex $values $i+1])}]
-        if {$t1 - $start >= $period * (1 - 1e-6)} {
-            lappend centres [expr {0.5 * ($start + $t1)}]
-            lappend means [expr {$area / ($t1 - $start)}]
-            set start $t1
+        set v0 [lindex $values $i]
+        set v1 [lindex $values $i+1]
+        while {$k <= $count && ($t1 >= $boundary || ($k == $count && $i + 1 == $last))} {
+            set tb [expr {min($boundary, $t1)}]
+            set vb [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($tb - $t0) / ($t1 - $t0) : $v1}]
+            set area [expr {$area + 0.5 * ($tb - $t0) * ($v0 + $vb)}]
+            lappend centres [expr {$boundary - 0.5 * $period}]
+            lappend means [expr {$area / $period}]
             set area 0.0
+            set t0 $tb
+            set v0 $vb
+            incr k
+            set boundary [expr {$start + $k * $period}]
+        }
+        if {$k <= $count} {
+            set area [expr {$area + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
         }
     }
     list $centres $means

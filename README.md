@@ -124,12 +124,12 @@ allowed; see `signoff/pending`.
 
 Each leaf is one SPICE file in `spice/`, with the reason for each size beside
 the device. The parents `fc_stage`, `amp`, `clocking`, `gmc_lpf` and
-`chopamp` only connect leaves, and `wires.sp` holds the estimated wire loads
-of the nets between blocks (0.1 fF/um on each net's length: 30 fF on each
-chopper phase line, 10 to 20 fF on the folding and cascode nodes, 50 fF on
-AOUT and REF, 100 fF on each bias line). The kit's sg13_hv subcircuit
-computes the junction areas from w and ng, because the schematic leaves as,
-ad, ps and pd unset.
+`chopamp` only connect leaves. `chopamp` instantiates `chop_ctrl` as the
+digital macro, with its ports (clk4k, clk10k, mode, rstn, chop, fsel, vddd,
+vss), and the product netlist holds nothing else: no wire load, no XSPICE
+element and no simulator option. The kit's sg13_hv subcircuit computes the
+junction areas from w and ng, because the schematic leaves as, ad, ps and pd
+unset.
 
 While RSTN is low, chop_drv's non-overlap loop is opened, so the phases
 follow CHOP through plain inverter chains and can overlap by a few
@@ -162,16 +162,25 @@ on small layouts that `tests/cases/make_rule_cases.py` writes into
 
 ## Simulation notes
 
-The benches are plain ngspice decks in `benches/`. The tone and ripple
-benches include `build/fc_stage_disturbed.sp`, which `scripts/disturb.tcl`
-writes from the first-stage parent with a test source in series with one
-pair gate. The product netlist holds no test source.
+The benches are plain ngspice decks in `benches/`. Every deck that holds
+chopamp includes the bench-side wrapper `benches/chopamp_wrapper.inc` and
+sets `.param cosim`. The wrapper holds what the product netlist leaves out:
 
-chop_ctrl runs as its RTL in Icarus through ngspice's d_cosim. d_cosim holds
-its outputs at 0 through an operating point and runs Icarus once in an
-ngspice process, so `clocking.sp` repeats chop_ctrl's reset pass-through in
-two XSPICE tables, and benches with more than one analysis (noise, loop) set
-`cosim=0`, which ties the RTL outputs low and keeps the pass-through.
+- `chop_ctrl` as its RTL in Icarus through ngspice's d_cosim, with its
+  bridges. d_cosim holds its outputs at 0 through an operating point and runs
+  Icarus once in an ngspice process, so the wrapper repeats chop_ctrl's reset
+  pass-through in two XSPICE tables, and benches with more than one analysis
+  (noise, loop) set `cosim=0`, which ties the RTL outputs low and keeps the
+  pass-through. `tests/test_chop_ctrl.tcl` compares those tables with the
+  RTL's own outputs in reset, for every MODE and clock level.
+- The wire-load estimates of the nets between blocks (0.1 fF/um on each
+  net's length: 30 fF on each chopper phase line, 10 to 20 fF on the folding
+  and cascode nodes, 50 fF on AOUT and REF, 100 fF on each bias line), as the
+  subcircuits `wires_chopamp` and `wires_fc_stage`. `scripts/bench_copy.tcl`
+  writes bench copies of those two parents into `build/bench/` with their
+  loads placed, and the tone and ripple benches include a copy of the first
+  stage with a test source in series with one pair gate
+  (`build/bench/fc_stage_disturbed.sp`).
 
 Every bench starts from ngspice's operating point with RSTN low, which opens
 chop_drv's latch loop (see Design). The solver also needs `rshunt` of
@@ -179,9 +188,26 @@ chop_drv's latch loop (see Design). The solver also needs `rshunt` of
 steer, and a starting guess (`benches/start_guess.inc`) with the signal
 nodes at VDD/2, the phase latches in the held phase and the bias generator
 at its powered point. Each chopping bench checks that REF sits within 10 mV
-of VDD/2 and AOUT - REF and FOUT - REF within 5 mV at t = 0, and that FOUT -
-REF drifts by less than 0.1 mV across its window once a tone, its harmonics
-and the chop ripple are fitted out; it prints no figure otherwise.
+of VDD/2 and AOUT - REF and FOUT - REF within 5 mV of their intended values
+at t = 0, and that FOUT - REF drifts by less than 0.1 mV across its window
+once a tone, its harmonics and the chop ripple are fitted out; it prints no
+figure otherwise. The supply, ripple and offset benches also require the
+chop phase line to toggle twice in every chop period of the window, and the
+tone and ripple benches measure their own test source across its terminals:
+ripple prints no figure unless the source's window mean is 1 mV within 1 %,
+and tone divides the 100 Hz amplitude at FOUT by ten times the source's own
+measured amplitude. Every figure is read on the simulator's own points, with
+the window start interpolated between them, so no spike is lost to a
+resampling grid.
+
+The gain bench starts the filter on its 100 Hz orbit: its operating point
+holds FOUT and the biquad's first integrator where the steady response has
+them at t = 0, from the biquad's natural frequency at the corner, and the
+ripple bench holds both at REF, where chopping will keep them. The drift
+check is the guard: a wrong start only rings longer and prints no figure.
+The transients run at `xtrtol = 20` with the KLU solver
+(`benches/fixture.inc`); KLU breaks .noise, so the held-phase benches keep
+the default solver.
 
 The loop bench breaks the loop at AOUT, between out_ab and fb_net, where
 every feedback path leaves, and `scripts/loop_margin.tcl` forms the loop gain
@@ -191,8 +217,12 @@ frequency, `chop_average.tcl` averages over whole chop periods (or takes the
 peak-to-peak span of the window, or the mean span of each chop period),
 `fourier.tcl` takes one Fourier coefficient over whole periods and
 `model_fit.tcl` turns the model's block runs into its parameters. Their tests
-are in `tests/test_scripts.tcl` and `tests/test_records.tcl`, with inputs in
-`tests/cases/` made by `tests/cases/make_cases.tcl`.
+are in `tests/test_scripts.tcl`, `tests/test_waves.tcl` and
+`tests/test_records.tcl`, with inputs in `tests/cases/` made by
+`tests/cases/make_cases.tcl` and, at test time, by
+`tests/cases/make_wave_cases.tcl`. The noise split fails when a chopped
+instance it is given matches no device, so a renamed or flattened first stage
+cannot be counted at 10 Hz unnoticed.
 
 The design review's findings and where each is covered are in
 `doc/design_review.rst`; the design failures met so far are in
@@ -220,8 +250,15 @@ FSEL names it, that FSEL changes on a rising edge of its clock, that no CHOP
 pulse is shorter than half a 10 kHz period, that FOUT returns to its steady
 100 Hz amplitude after a MODE change each way with both clocks running, and
 that chopping resumes once RSTN is pulsed after the old clock has stopped.
-The Icarus reset test in `tests/chop_ctrl_reset_tb.sv` fails on any unknown
-output.
+Since CHOP cancels out of the model's signal path when both choppers share
+its sign, the bench also puts 1 mV DC on the model's pair test source and
+requires FOUT's mean over a whole 100 Hz period to stay within 0.1 mV of the
+period before (a CHOP that stops moves it by about 10 mV), and checks FSEL by
+the gain of a 600 Hz tone, where the modes differ about threefold. The
+Icarus reset test in `tests/chop_ctrl_reset_tb.sv` samples the outputs every
+1 us and fails at once on an unknown one, bounds every edge wait in clock
+cycles, has a watchdog that ends the run with a failing summary, and runs
+under `timeout`.
 
 `scripts/flow.tcl` runs the PDK's stock OpenROAD flow on chop_ctrl with the
 sg13g2 standard cells (`flow/config.mk`, `flow/chop_ctrl.sdc`) into
