@@ -14,6 +14,7 @@ all: typical
 include mk/clocking.mk
 include mk/layout.mk
 include mk/runs.mk
+include mk/merge.mk
 
 build: $(GENERATED) layout
 
@@ -82,7 +83,7 @@ signoff: build
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: build test-scripts test-valid-time test-flow test-logic test-rules test-rule-mutations rules signoff
+test: build test-scripts test-merge-fingers test-valid-time test-flow test-logic test-rules test-rule-mutations rules signoff
 
 clean:
 	rm -rf build

@@ -12,7 +12,9 @@
 * down from there.
 .ic v(fout)={vdd/2 + 10*sig_dc} v(xdut.xlpf.mid)={vdd/2 + 10*sig_dc}
 
-.csparam tstop={mode ? 3m : 5m}
+* EMG keeps 20 chop periods: FOUT wanders by about 0.1 mV over a millisecond
+* there, which a shorter window reads as drift.
+.csparam tstop={mode ? 4m : 5m}
 
 .control
 save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1) v(xdut.xamp.xstage.g1_dist) v(xdut.xamp.xstage.g1)

@@ -5,9 +5,10 @@
 .include build/bench/fc_stage_disturbed.sp
 .include benches/fixture.inc
 
-* wait for chopping to settle from the held phase, then one 100 Hz period
-* The tone at the pair is chopped away, so FOUT starts near its orbit.
-.csparam tstop={(mode ? 1m : 2m) + 10m}
+* wait 2 ms for chopping to settle from the held phase, then one 100 Hz period
+* The tone at the pair is chopped away, so FOUT needs no orbit start. In EMG a
+* 1 ms wait read the leak 20 % low on the same run.
+.csparam tstop=12m
 
 .control
 save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.xamp.xstage.g1_dist) v(xdut.xamp.xstage.g1)

@@ -310,3 +310,12 @@ first orbit start set the first integrator from C2/G2 = 1/(w0 Q), which is
 C1/G1; the FOUT start was right but the slope was not, and the run at
 ss_cold drifted by 3.7 mV. With C2/G2 = Q/w0 the integrator starts where the
 orbit has it.
+
+Tone leak read too early in EMG
+-------------------------------
+
+With a 1 ms wait in EMG the tone run at tt read a leak of 0.301 %, and the
+same run read 0.321 % over a window from 1.5 ms and 0.373 % from 2 ms, where
+the drift check passed in every case (-0.019 mV). The 100 Hz content of FOUT
+still moves at the 10 uV level in the first 2 ms, below what the drift check
+sees. The tone bench keeps its 2 ms wait in both modes.

@@ -9,7 +9,7 @@ namespace eval model_bench {
     # The comparison takes the mean span of each chop period. The span of the
     # whole window also holds steps of up to 0.1 mV in the transistors' mean,
     # which are no chopping ripple, and is printed beside it.
-    variable ripple_options {-period 250u,100u -from 3m,1.5m -figure pp_mv:out:1000
+    variable ripple_options {-period 250u,100u -from 3m,2m -figure pp_mv:out:1000
         -start ref_error:0:10m -drift out:0.1m:0:250u,100u}
 }
 
