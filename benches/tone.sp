@@ -5,10 +5,12 @@
 .include build/bench/fc_stage_disturbed.sp
 .include benches/fixture.inc
 
-* wait 2 ms for chopping to settle from the held phase, then one 100 Hz period
-* The tone at the pair is chopped away, so FOUT needs no orbit start. In EMG a
-* 1 ms wait read the leak 20 % low on the same run.
-.csparam tstop=12m
+* wait for chopping to settle from the held phase, then one 100 Hz period
+* The tone at the pair is chopped away, so FOUT needs no orbit start and ECG
+* waits 2 ms. EMG keeps the fixture's wait: a 1 ms wait read the leak 20 % low
+* on the same run, and FOUT's wander of about 0.1 mV read as a drift of
+* 0.1001 mV at ss_cold with 2 ms.
+.csparam tstop={(mode ? settle_time : 2m) + 10m}
 
 .control
 save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.xamp.xstage.g1_dist) v(xdut.xamp.xstage.g1)

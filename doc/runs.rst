@@ -606,3 +606,204 @@ reltol = 1e-4. At tt in ECG it read -39 GOhm for a step of +10 mV and
 +23 GOhm for -10 mV, and +141 and +47 GOhm at reltol = 1e-5. The bench now
 steps from +10 to -10 mV within one run at reltol = 1e-5, and prints no
 impedance when the change of current is under three times its own floor.
+
+Where the transient time goes
+-----------------------------
+
+A 1 ms stretch of the EMG ripple run at tt (schematic options of the CI
+before this change: reltol = 1e-4, xtrtol = 7) took 49 s for 6,552 accepted
+and 2,456 rejected time points. 85 % of the accepted points lie within 50 ns
+after an edge of the 10 kHz clock, about 280 an edge, where the 1 ns edge of
+chop_ctrl's output passes the kit buffer, the level shifter and chop_drv's
+non-overlap chain; an edge of the unused 4 kHz clock costs about 10 points.
+Each point costs about 1.5 ms on one thread, most of it in the PSP devices.
+The same stretch was run with other options (``build/work`` decks made from
+the bench, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Accepted points
+     - Time (s)
+     - Result against the committed options
+   * - xtrtol = 7 (before)
+     - 6552
+     - 49.0
+     - 
+   * - KLU
+     - 6552
+     - 44.0
+     - the same waveform within 0.1 uV
+   * - xtrtol = 20
+     - 4675
+     - 38.7
+     - FOUT within 6 uV, AOUT's mean within 3.4 uV
+   * - xtrtol = 20, KLU
+     - 4675
+     - 34.3
+     - as above
+   * - xtrtol = 50, KLU
+     - 3240
+     - 28.9
+     - FOUT within 7 uV, but stopped the ECG gain run at tt (see doc/failures.rst)
+   * - xtrtol = 100, KLU
+     - 2366
+     - 27.0
+     - FOUT within 7 uV, AOUT's mean within 2.3 uV; not tried on whole runs
+   * - xtrtol = 20, KLU, trapezoidal
+     - 3235
+     - 28.5
+     - stopped at xtrtol = 50; at 100 FOUT off by 0.72 mV
+   * - reltol = 3e-4, xtrtol = 20, KLU
+     - 
+     - 
+     - stopped on "timestep too small" at REF at 0.475 ms
+   * - abstol = 1e-10, xtrtol = 20, KLU
+     - 4643
+     - 36.2
+     - no gain
+
+The benches now run at xtrtol = 20, with KLU in the chopping transients.
+The tone leak is the figure most sensitive to these options: over the same
+window of the EMG tone run at tt it read 0.373 % at xtrtol = 20 and 50 and
+0.343 % at xtrtol = 30, against 0.37 % at xtrtol = 7 in the earlier CI.
+
+The filter's ringing from the operating point set the other half of the
+cost. The gain bench now starts the biquad on its 100 Hz orbit (see the
+README's simulation notes), which brings the ringing from 22 mV to 0.6 mV
+at tt in ECG and from 33 mV to 0.6 mV at ss_cold, so the window starts at
+2 ms (3.5 ms at ss_cold) in ECG and 1 ms in EMG in place of 6, 9 and 2 ms.
+On the same corners the orbit start and the long wait read FOUT's gain
+within 0.02 %: 10.0934 against 10.0951 at tt in ECG, 10.0271 against
+10.0295 at ss_cold in ECG and 10.007 against 10.007 at ff_hot in EMG, with
+drifts of -0.005, 0.035 and -0.006 mV. The ripple bench holds FOUT and the
+first integrator at REF in its operating point, so its ECG window moves
+from 6 to 8 ms to 3 to 5 ms; in EMG it stays at 2 to 4 ms, because FOUT
+wanders by about 0.1 mV over a millisecond there, the same on every netlist
+and option set tried, and a window of 1.5 to 3 ms read that as a drift of
+0.12 mV at ff_hot.
+
+Merged extraction
+-----------------
+
+``make merged`` joins the parallel fingers of each drawn leaf into one kit
+device with summed w, ng and junction areas (``scripts/merge_fingers.tcl``,
+tests in ``tests/test_merge_fingers.tcl``). It takes the first stage from
+146 MOS devices to 26 and the whole netlist from 257 to 138, and signoff's
+match accepts it for every leaf (``extracted`` beside ``layout`` in copies
+of the leaf configurations, ``--only pex``). At tt it agrees with the
+finger-by-finger extraction on every figure that was compared:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Finger by finger
+     - Merged
+     - Time (s), finger by finger and merged
+   * - noise, ECG and EMG (nV/rtHz)
+     - 35.91, 34.35
+     - 35.93, 34.38
+     - 14.0 and 11.4, 20.4 and 15.1
+   * - loop (deg)
+     - 68.59
+     - 68.59
+     - 85.4 and 66.4
+   * - ripple, ECG and EMG (mVpp)
+     - 0.10923, 0.22144
+     - 0.10931, 0.22190
+     - 146 and 91, 174 and 107
+   * - offset, 30 seeds in ECG (uV, sigma)
+     - 16.30 (30 samples)
+     - 14.60 (28 samples)
+     - 27.7 and 16.8 a sample
+
+Two findings keep it out of sign-off. The kit draws its dl and dw mismatch
+once for each instance, so one merged device has the relative length spread
+of one finger, not of N: over 200 seeds a diode-connected pair device at
+20 uA gave a Vsg sigma of 154.0 uV merged against 103.6 uV as 40 fingers,
+and 116.8 against 106.5 uV with dl and dw mismatch set to 0. Its flicker
+noise scales with the area (within 0.3 % up to 1 kHz). With mismatch, the
+operating point also failed or started in a wrong state for 15 of 90 seeds
+on the merged netlist, for 3 of 60 with only fc_pair and fc_sink merged, and
+for 7 of 30 with schematic leaves, but for none of 90 on the finger-by-finger
+extraction, so the offset row would lose samples. The CI keeps the
+finger-by-finger extraction, and ``ci_budget`` stays open.
+
+Rule-script tests and mutations
+-------------------------------
+
+The rule script's tests place a case just inside and just outside every
+limit it measures, on each of Metal1 to Metal5 and on TopMetal2, and at
+20 um for LU.b, with an IND-covered case, uncontacted P+, N+ inside an
+N-well, two top cells and a grid too coarse for the limits; a layout with
+more than one top cell or such a grid is refused with an error. ``make
+test-rule-mutations`` (in CI) applies seven deliberate bugs from
+``tests/rule_faults`` to copies of the script, and each fails at least one of
+the 101 tests:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mutation
+     - Caught by
+   * - parallel run ignored
+     - eleven cases: the 1 um and 10 um runs on Metal1 to Metal5, the 50 um run on TopMetal2
+   * - Metal1 width limit at 0.2 um
+     - a 0.3 um Metal1 line at 0.215 um passes
+   * - Metal1 space at 0.24 um
+     - Metal1 at 0.22 um beside 0.5 um passes
+   * - Metal1's 10 um tier deleted
+     - the three Metal1 cases of that tier that must fail M1.f
+   * - TopMetal2 run limit at 10 um
+     - TopMetal2 at 4.995 um over a 50 um run passes
+   * - inductor exemption dropped
+     - TopMetal2 at 4.5 um beside 6 um inside IND passes
+   * - uncontacted P+ counted as a tie
+     - a P+ island without a contact is no tie
+
+Logic checks
+------------
+
+The logic bench (``signoff sim signoff/chopamp.toml logic``) puts 1 mV DC on
+the model's pair test source once each phase has settled and requires FOUT's
+mean over a whole 100 Hz period within 0.1 mV of the period before. At tt
+the mean moved by 1.4 uV in ECG and 0.0 uV in EMG; on a copy whose chop_ctrl
+holds CHOP (``tests/faults/chop_gate_without_clocks.patch``) it moved by
+-9.90 mV and the bench counted 12 failures, while the FOUT amplitude checks
+still passed as the review found. The gain of a 600 Hz tone read 0.2896 in
+ECG and 0.9936 in EMG against 0.2896 and 0.9937 from the fitted filter. The
+bench took 86 s. The Icarus reset test on a copy with CHOP and FSEL unknown
+from 1 ms now ends by itself in about 0.04 s with failures, where the old
+test had to be stopped by ``timeout``.
+
+Model with one sign on the pair
+-------------------------------
+
+With PAIR_SIGN applied to the pair's offset and its test source together,
+the model bench printed at tt ``model.ripple_error_db`` 1.41 dB in ECG and
+1.88 dB in EMG, 0.94 dB at ss_cold and 0.28 dB at ff_hot in ECG, and
+``model.ecg_filter_hz`` 327.4, 215.1 and 544 Hz. A copy with
+``tests/faults/lpf_half_c1.patch`` read 449.9 Hz at tt in ECG, outside the
+300 to 400 Hz of the project row, with the ripple agreement at 0.10 dB. The
+model records now divide by the DC gain from INP to FOUT of the block runs
+(9.9958 in both modes at tt), not by 10; the records above were not made
+again with that gain, which moves them by about 0.04 %. These runs were made on the
+transistor ripple read on the simulator's own points, which raised the
+transistor ripple at tt in ECG from 0.0855 to 0.106 mV, and before the
+ripple window and options of the CI changed again; the CI's own figures are
+in the table below.
+
+Disturbance rows with a dead source
+-----------------------------------
+
+``make run-dead-source`` copies the committed files, applies
+``tests/faults/dead_source.patch`` (the disturbed first stage keeps its test
+source at 0 V) and runs the tone and ripple benches at tt in both modes on
+the extracted core. Every one of the four runs printed no figure, each
+stopping on "dist reads 0 mV, not 1 mV within 1 %: the injected source is
+not there as intended", so both rows read "not measured". Read as before,
+without the source check and against the nominal 1 mV, the same data would
+have passed: 0.050 mVpp (ECG) and 0.041 mVpp (EMG) of ripple and a leak of
+0.0002 % and 0.00001 %.
