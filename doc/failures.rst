@@ -224,9 +224,12 @@ attempts were recorded:
    again with two tolerances, sharing the machine with other runs. reltol =
    2e-4 took 480 s and trtol = 20 took 577 s, against about 595 s at the
    committed settings, and both read the same gain (9.99988 at AOUT, 10.0203
-   at FOUT). The time step is not set by the truncation error, then, but by
-   the breakpoints and events at each chop edge, and 20 % was not worth a
-   looser tolerance on every bench. The settings stay as they are.
+   at FOUT). The trtol attempt changed nothing, though: with ``xtrtol = 7``
+   in the options ngspice takes xtrtol in place of trtol, and the run had the
+   same accepted points. The conclusion drawn from it, that the truncation
+   error does not set the time step, was wrong. ``xtrtol = 20`` cuts the
+   accepted points by 28 %, and the benches now use it (see "Timestep too
+   small at REF with a loose truncation tolerance" and doc/runs.rst).
 
 Filter not settled at ss_cold in ECG
 ------------------------------------

@@ -29,7 +29,8 @@ with a 350 Hz filter corner (ECG) or a 10 kHz chop with a 1 kHz corner (EMG).
 The datasheet, `doc/datasheet.rst`, is the user guide for integration: pins,
 operating conditions, integration rules, every figure at every corner and
 mode with its run, the curves and the model. The headline rows are below.
-They come from `signoff run signoff/chopamp.toml`, in which the five
+They come from `signoff run signoff/chopamp.toml` in a whole CI run on a
+clean clone of commit b0eeb9f, in which the five
 first-stage leaves (chop_in, fc_pair, fc_sink, chop_out, fc_load) are
 simulated as extracted from `layout/core.tcl` with their capacitance, inside
 the rest of the schematic. Noise is an estimate from .noise with the
@@ -38,13 +39,14 @@ choppers held in one phase, since ngspice has no periodic noise analysis.
 | Row | Limit | Worst over tt, ss_cold and ff_hot, both modes | Bench |
 |---|---|---|---|
 | Input noise at 10 Hz ahead of the filter (nV/rtHz, estimate) | at most 80 | 38.7 (ff_hot, ECG) | noise |
-| 100 Hz tone leak at FOUT (%) | at most 1 | 0.41 (ss_cold, EMG) | tone |
-| Chopping ripple at FOUT (mVpp) | at most 1 | 0.379 (ff_hot, EMG) | ripple |
+| 100 Hz tone leak at FOUT, against the source's own amplitude (%) | at most 1 | 0.385 (ss_cold, EMG) | tone |
+| Chopping ripple at FOUT, on the simulator's own points (mVpp) | at most 1 | 0.396 (ff_hot, EMG) | ripple |
 | Closed-loop gain error at AOUT (%) | at most 2 | 0.005 | gain |
 | Residual offset, mean +- 3 sigma of 30 samples at tt (uV) | at most 100 | 65.7 | offset |
 | Loop phase margin into 20 pF (deg) | at least 55 | 61.9 (ff_hot) | loop |
 | Supply current at tt (uA) | at most 230 | 123.6 | supply |
-| Model against transistors on ripple at FOUT (dB) | at most 3 | 1.9 (ss_cold, ECG) | model |
+| Model against transistors on ripple at FOUT (dB) | at most 3 | 1.86 (tt, EMG) | model |
+| Model's fitted ECG filter frequency at tt (Hz), a row of the project | 300 to 400 | 327.4 | model |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | logic |
 | Flow violations, setup and hold slack (ns) | 0, at least 0 | 0, 9.19, 0.116 | flow |
 
@@ -83,27 +85,28 @@ off.
 | `make layout-png` | redraws `doc/img/core.png` from the drawn core |
 
 `.ci/run` installs the Debian packages that the build uses, runs `make test`
-and prints `signoff/pending`. A whole CI run on a clean clone with an empty
-HOME, on 8 cores with nothing else running, took 1657 s (28 minutes) and 187
-CPU-minutes (user and system time of `.ci/run`), and ended with SIGNOFF PASS
-for the five drawn leaves and for chopamp. The two rows still open, run time
-and CPU budget, stand in `signoff/pending`.
+and prints `signoff/pending`. A whole CI run on a clean clone of b0eeb9f with
+an empty HOME, on 8 cores with nothing else running, took 1271 s (21 minutes)
+and 124 CPU-minutes (user and system time of `.ci/run`), and ended with
+SIGNOFF PASS for the five drawn leaves and for chopamp, with its five faults
+caught. The two rows still open, run time and CPU budget (80 CPU-minutes),
+stand in `signoff/pending`.
 
 | Bench | Run time of one run at tt, ECG and EMG (s, in that CI run, eight runs sharing 8 cores) |
 |---|---|
-| gain | 296, 538 |
-| tone | 311, 539 |
-| corner | 243, 249 |
-| model (block runs, transistor ripple run and Icarus) | 204, 228 |
-| ripple | 164, 183 |
-| supply | 34, 65 |
-| offset | 24 to 48 a sample, 60 samples |
-| noise | 12, 18 (.noise) |
-| loop | 102 (.ac, all cases) |
-| logic, flow | 53, 60 (one run each) |
+| gain | 156, 329 |
+| tone | 156, 348 |
+| corner | 149, 143 |
+| model (block runs, transistor ripple run and Icarus) | 101, 162 |
+| ripple | 67, 120 |
+| supply | 16, 32 |
+| offset | 18 to 32 a sample, 60 samples (1423 s in all) |
+| noise | 14, 20 (.noise) |
+| loop | 79 (.ac, all cases) |
+| logic, flow | 79, 58 (one run each) |
 
-The gain, tone, corner and model runs miss the 3 minutes that a transient is
-allowed; see `signoff/pending`.
+The EMG gain and tone runs (317 to 362 s at the three corners) miss the
+3 minutes that a transient is allowed; see `signoff/pending`.
 
 ## Design
 
