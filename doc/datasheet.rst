@@ -131,10 +131,10 @@ Characterization
 
 The figures below come from three kinds of run:
 
-- CI: ``signoff run signoff/chopamp.toml``, in which the five first-stage
-  leaves (chop_in, fc_pair, fc_sink, chop_out, fc_load) are simulated as
-  extracted from the drawn core with their capacitance, inside the rest of
-  the schematic. This is the extracted core in the tables.
+- CI: ``signoff run signoff/chopamp.toml`` in a whole CI run on a clean
+  clone of commit b0eeb9f, in which the five first-stage leaves (chop_in,
+  fc_pair, fc_sink, chop_out, fc_load) are simulated as extracted from the
+  drawn core with their capacitance, inside the rest of the schematic. This is the extracted core in the tables.
 - Recorded runs outside CI, made by the make targets that
   ``doc/runs.rst`` names, on the same netlists.
 - The real-number model in ``model/chopamp.sv``, whose parameters the model
@@ -196,57 +196,57 @@ count at the chop frequency, and the others at 10 Hz.
      - gain, CI, extracted core
    * - Gain to FOUT at 100 Hz (V/V)
      - 9.5 to 10.5
-     - 10.095
+     - 10.093
      - 10.020
-     - 10.030
+     - 10.027
      - 10.039
      - 10.055
      - 10.007
      - gain, CI, extracted core
    * - 100 Hz tone leak at FOUT, 1 mV at the pair (%)
      - at most 1
-     - 0.0006
+     - 0.0026
      - 0.37
-     - 0.0023
-     - 0.41
-     - 0.0003
-     - 0.35
+     - 0.0037
+     - 0.39
+     - 0.0024
+     - 0.36
      - tone, CI, extracted core
    * - Chopping ripple at FOUT over the window, 1 mV DC at the pair (mVpp)
      - at most 1
-     - 0.089
+     - 0.131
+     - 0.221
+     - 0.107
      - 0.197
-     - 0.102
-     - 0.180
-     - 0.268
-     - 0.379
+     - 0.278
+     - 0.396
      - ripple, CI, extracted core
    * - Chopping ripple in each chop period, transistors (mVpp)
      - 
-     - 0.086
-     - 0.075
-     - 0.071
-     - 0.087
-     - 0.268
-     - 0.229
+     - 0.108
+     - 0.099
+     - 0.080
+     - 0.089
+     - 0.276
+     - 0.251
      - model, CI, extracted core
    * - Chopping ripple in each chop period, model (mVpp)
      - 
      - 0.090
      - 0.080
-     - 0.088
-     - 0.093
+     - 0.086
+     - 0.092
      - 0.285
      - 0.256
      - model, CI, model fitted to the extracted core
    * - Model against transistors on ripple (dB)
      - at most 3
-     - 0.45
-     - 0.52
-     - 1.89
-     - 0.53
-     - 0.54
-     - 0.97
+     - 1.56
+     - 1.86
+     - 0.58
+     - 0.31
+     - 0.28
+     - 0.18
      - model, CI
    * - Filter -3 dB frequency (Hz)
      - 
@@ -393,9 +393,9 @@ not resolve the change of the INP current. ``doc/runs.rst`` gives each
 method and its limits.
 
 The residual offset is taken at tt over 30 mismatch samples in each mode
-(offset bench, CI, extracted core): its mean is -16.5 uV and its sigma is
-16.2 uV in ECG and 16.4 uV in EMG, so mean +- 3 sigma spans -65.7 to
-+32.9 uV, against the specification's 100 uV. The filter's own offset over
+(offset bench, CI, extracted core): its mean is -16.7 uV in ECG and
+-16.6 uV in EMG and its sigma 16.3 and 16.4 uV, so mean +- 3 sigma spans
+-65.7 to +32.6 uV, against the specification's 100 uV. The filter's own offset over
 the same samples, referred to INP, has a sigma of 74 uV in ECG and 79 uV in
 EMG. It is not part of the offset row, and you should take it into account
 if you use FOUT at DC.

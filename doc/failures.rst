@@ -298,7 +298,12 @@ same decks ran through at ``xtrtol = 20``, and trapezoidal integration at
 integration the run finished, but FOUT moved by 0.72 mV and AOUT's mean by
 0.63 mV against the committed settings, so it was dropped. The options are
 ``xtrtol = 20`` for every bench, and the chopping transients add KLU through
-``benches/fixture.inc``. A deck's own ``.options xtrtol`` line does not
+``benches/fixture.inc``. A charge tolerance of 1e-13 C in place of 1e-14 C
+cut the points by another 45 % on a short deck, but a whole CI run at it lost
+nine runs on "timestep too small", most of them at REF, so it was dropped too.
+The node is fragile at every loosening tried; the REF buffer's nulling
+resistor (rhigh, 1 x 8 um) also warns of its voltage passing the model's vmax
+in every run. A deck's own ``.options xtrtol`` line does not
 override the value that signoff's header sets first (the accepted points did
 not change), so the factor lives in ``signoff/chopamp.toml``.
 

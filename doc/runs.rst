@@ -663,8 +663,39 @@ the bench, not kept):
      - 4643
      - 36.2
      - no gain
+   * - itl4 = 25 or 50, or itl3 = 8, xtrtol = 20, KLU
+     - 4675
+     - 33.7 to 36.0
+     - no change: no point was rejected for want of iterations
+   * - chgtol = 1e-13, xtrtol = 7, KLU
+     - 3655
+     - 33.0
+     - FOUT within 4 uV, AOUT's mean within 2.7 uV
+   * - chgtol = 1e-13, xtrtol = 20, KLU
+     - 2560
+     - 23.9
+     - FOUT within 8 uV, AOUT's mean within 1.1 uV, but a whole CI run lost 9 runs on "timestep too small"
+   * - chgtol = 3e-13, xtrtol = 20, KLU
+     - 1742
+     - 19.7
+     - FOUT within 8 uV, AOUT's mean within 0.1 uV; not tried on whole runs
+   * - chgtol = 1e-12, xtrtol = 20, KLU
+     - 
+     - 
+     - stopped on "timestep too small" at 0.525 ms, and the ECG gain deck at REF at 0.19 ms
 
-The benches now run at xtrtol = 20, with KLU in the chopping transients.
+The charge tolerance (default 1e-14 C) bounds the truncation error of every
+capacitor charge from below, and the small charges of the logic nodes in the
+clocking path set the time step at each chop edge, so raising it to
+1e-13 C cut the points without moving the amplifier's nodes, whose charges
+are far larger. The ECG gain deck at tt that stopped at xtrtol = 50 ran
+through 4 ms at chgtol = 1e-13 with 5,294 points against 8,686. A whole CI
+run at chgtol = 1e-13 (commit 2919ea5, on a clean clone) then lost the EMG
+gain, tone, ripple and model runs at tt, the EMG gain run at one more corner
+and two offset samples, each on "timestep too small", mostly at REF about
+20 ns after a chop edge. The benches run at xtrtol = 20 with the default
+charge tolerance, and KLU in the chopping transients; two whole CI runs at
+those settings finished every run.
 The tone leak is the figure most sensitive to these options: over the same
 window of the EMG tone run at tt it read 0.373 % at xtrtol = 20 and 50 and
 0.343 % at xtrtol = 30, against 0.37 % at xtrtol = 7 in the earlier CI.
@@ -807,3 +838,100 @@ not there as intended", so both rows read "not measured". Read as before,
 without the source check and against the nominal 1 mV, the same data would
 have passed: 0.050 mVpp (ECG) and 0.041 mVpp (EMG) of ripple and a leak of
 0.0002 % and 0.00001 %.
+
+Ripple on the simulator's own points
+------------------------------------
+
+The ripple row is now read on the simulator's own points, with 1 mV at the
+pair measured across the source, where it was read on a 5 us grid after
+``linearize``. The earlier figures are those of the CI run before this
+change (datasheet of that commit), the new ones those of the CI run of
+b0eeb9f, both on the extracted core (mVpp):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - tt, ECG
+     - tt, EMG
+     - ss_cold, ECG
+     - ss_cold, EMG
+     - ff_hot, ECG
+     - ff_hot, EMG
+   * - 5 us grid, window 6 to 8 ms (ECG) or 2 to 4 ms (EMG)
+     - 0.089
+     - 0.197
+     - 0.102
+     - 0.180
+     - 0.268
+     - 0.379
+   * - own points, window 3 to 5 ms (ECG) or 2 to 4 ms (EMG)
+     - 0.131
+     - 0.221
+     - 0.107
+     - 0.197
+     - 0.278
+     - 0.396
+
+The spike after each chop edge is now inside the figure in both modes: 47 %
+more at tt in ECG, where the grid had missed most of it too, and 12 % in EMG.
+The largest, 0.396 mVpp at ff_hot in EMG, is within the 0.7 mVpp that the
+plan set there and the specification's 1 mVpp.
+
+Run time before and after
+-------------------------
+
+Wall time of each run in a whole CI run on a clean clone, with eight runs
+sharing 8 cores and nothing else on the machine: before is the CI run that
+the earlier README names (commit ec72ede), after the CI run of b0eeb9f.
+Neither was made on one thread with nothing else running, so a run alone
+takes less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before, tt ECG and EMG (s)
+     - After, tt ECG and EMG (s)
+     - After, every corner and mode (s)
+   * - gain
+     - 296, 538
+     - 156, 329
+     - 154 to 170 (ECG), 317 to 342 (EMG)
+   * - tone
+     - 311, 539
+     - 156, 348
+     - 149 to 156 (ECG), 348 to 362 (EMG)
+   * - corner (tt only)
+     - 243, 249
+     - 149, 143
+     - 
+   * - model
+     - 204, 228
+     - 101, 162
+     - 94 to 101 (ECG), 157 to 168 (EMG)
+   * - ripple
+     - 164, 183
+     - 67, 120
+     - 65 to 67 (ECG), 117 to 121 (EMG)
+   * - offset, a sample
+     - 24 to 48
+     - 18 to 32
+     - 1423 s for all 60
+   * - supply (tt only)
+     - 34, 65
+     - 16, 32
+     - 
+   * - noise
+     - 12, 18
+     - 14, 20
+     - 11 to 20
+   * - loop
+     - 102
+     - 79
+     - 73 to 85
+
+The whole CI run took 187 CPU-minutes and 1657 s before, and 124 CPU-minutes
+(7,421 s of user and system time of ``.ci/run``) and 1271 s after. The EMG
+gain and tone runs still miss the 3 minutes that a transient is allowed, and
+the run misses the 80 CPU-minutes of ``ci_budget``; both stay open.
