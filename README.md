@@ -77,11 +77,13 @@ off.
 | `make` | builds the logic for co-simulation, the disturbed first stage and the drawn core, then runs every bench at tt and prints its figures |
 | `make layout` | draws the five first-stage leaves from `layout/core.tcl` into `build/gds/` |
 | `make rules` | measures LU.b and the wide-line space on the drawn core with `scripts/kit_rules.py` |
-| `make test` | what CI runs: the build, the tests of the measurement scripts, of the flow script's parsing and of the rule script, the Icarus reset test of chop_ctrl, the rule script on the core, then `signoff run` on each configuration in `signoff/` |
+| `make test` | what CI runs: the build, the tests of the measurement scripts, of the finger merge, of the flow script's parsing and of the rule script with its seven mutations, the Icarus reset test of chop_ctrl with its reset-table comparison, the rule script on the core, then `signoff run` on each configuration in `signoff/` |
 | `make run-model-records` | the model and noise benches at tt, then the long records on the model (`doc/runs.rst`) |
 | `make plots` | redraws the datasheet's curves in `doc/img/` from those runs with gnuplot |
 | `make run-datasheet` | the supply rejection, input impedance, power-up, MODE change, stopped clock and reset release runs of `runs/datasheet.toml` at the three corners (`doc/runs.rst`) |
 | `make run-crossings`, `make run-input-range`, `make run-offset-duty`, `make run-electrode`, `make run-duty` | runs recorded outside CI in `doc/runs.rst` |
+| `make run-dead-source` | the tone and ripple benches at tt on a copy whose test source is dead, which must print no figure (`doc/runs.rst`) |
+| `make merged` | the drawn leaves extracted and their parallel fingers merged into kit devices, for the recorded comparison in `doc/runs.rst`; sign-off keeps the finger-by-finger extraction |
 | `make layout-png` | redraws `doc/img/core.png` from the drawn core |
 
 `.ci/run` installs the Debian packages that the build uses, runs `make test`
