@@ -5,9 +5,10 @@
 .include benches/fixture.inc
 
 .csparam tstop={settle_time + (mode ? 3m : 5.72m)}
+.csparam mode_sel={mode}
 
 .control
-save v(aout) v(fout) v(ref) v(vdd) v(inp)
+save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1) v(xdut.co1) v(xdut.ilpf) v(clk4k_s) v(clk10k_s)
 tran 5u $&tstop 0 10u
 let amp = v(aout) - v(ref)
 let out = v(fout) - v(ref)
@@ -15,7 +16,13 @@ let ref_error = v(ref) - v(vdd)/2
 * outputs against ten times the input, which holds the DC that a bench sets
 let amp_error = amp - 10 * (v(inp) - v(ref))
 let out_error = out - 10 * (v(inp) - v(ref))
+
+* selected clock, chopper phases and the filter's bias
+let clock = mode_sel * v(clk10k_s) + (1 - mode_sel) * v(clk4k_s)
+let phase = v(xdut.ci1)
+let phase_out = v(xdut.co1)
+let bias = v(xdut.ilpf)
 set wr_singlescale
 set wr_vecnames
-wrdata corner.txt amp out ref_error amp_error out_error
+wrdata corner.txt amp out ref_error amp_error out_error clock phase phase_out bias
 .endc

@@ -41,20 +41,12 @@ vsig sig body dc {sig_dc} sin({sig_dc} {sig_amp} {sig_freq})
 .endif
 rsig sig inp 10k
 
-* logic inputs with 10 ns edges through 1 kOhm, clocks of duty {duty}
-* With {clock_stop} set, the clock of the starting mode ends low after its
-* last pulse that begins before then.
-.if (clock_stop > 0 && mode < 0.5)
-vclk4 clk4k_s 0 pulse(0 {vddd} {0.25/4k} 10n 10n {duty/4k-10n} {1/4k} {ceil((clock_stop-0.25/4k)*4k)})
-.else
-vclk4 clk4k_s 0 pulse(0 {vddd} {0.25/4k} 10n 10n {duty/4k-10n} {1/4k})
-.endif
+* logic inputs through 1 kOhm, clocks of duty {duty} written out edge by edge
+* A PULSE clock loses the end of its rise in some periods, and CHOP then
+* changes a microsecond late. With {clock_stop} set, the clock of the starting
+* mode ends low after its last pulse that begins before then.
+.include benches/clocks.inc
 rclk4 clk4k_s clk4k 1k
-.if (clock_stop > 0 && mode > 0.5)
-vclk10 clk10k_s 0 pulse(0 {vddd} {0.25/10k} 10n 10n {duty/10k-10n} {1/10k} {ceil((clock_stop-0.25/10k)*10k)})
-.else
-vclk10 clk10k_s 0 pulse(0 {vddd} {0.25/10k} 10n 10n {duty/10k-10n} {1/10k})
-.endif
 rclk10 clk10k_s clk10k 1k
 
 * MODE, which turns to the other mode at {mode_change} when that is set

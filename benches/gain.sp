@@ -25,9 +25,10 @@
 .param orbit_settle={mode ? 1m : (vdd < 3.15 ? 3.5m : 2m)}
 .csparam settled={orbit_settle}
 .csparam tstop={orbit_settle + 10m}
+.csparam mode_sel={mode}
 
 .control
-save v(aout) v(fout) v(ref) v(vdd) v(inp)
+save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1) v(xdut.co1) v(xdut.ilpf) v(clk4k_s) v(clk10k_s)
 tran 5u $&tstop 0 10u
 
 * DC at the input over the window
@@ -43,7 +44,13 @@ let ref_error = v(ref) - v(vdd)/2
 * against its place on the orbit
 let amp_error = amp - 10 * (v(inp) - v(ref))
 let out_error = out - 10 * (v(inp) - v(ref)) - orbit_fout
+
+* selected clock, chopper phases and the filter's bias
+let clock = mode_sel * v(clk10k_s) + (1 - mode_sel) * v(clk4k_s)
+let phase = v(xdut.ci1)
+let phase_out = v(xdut.co1)
+let bias = v(xdut.ilpf)
 set wr_singlescale
 set wr_vecnames
-wrdata gain.txt amp out ref_error amp_error out_error
+wrdata gain.txt amp out ref_error amp_error out_error clock phase phase_out bias
 .endc

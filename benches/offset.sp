@@ -5,9 +5,11 @@
 .include benches/fixture.inc
 
 .csparam tstop={mode ? 0.75m : 1.25m}
+.csparam mode_sel={mode}
 
 .control
-save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1) i(v.xdut.xamp.xstage.vic1) i(v.xdut.xamp.xstage.vic2)
+save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1) v(xdut.co1) v(xdut.ilpf) v(clk4k_s) v(clk10k_s)
+save i(v.xdut.xamp.xstage.vic1) i(v.xdut.xamp.xstage.vic2)
 tran 2u $&tstop 0 5u
 
 * cascode currents at the end of the run
@@ -31,8 +33,13 @@ let out = v(fout) - v(ref)
 let ref_error = v(ref) - v(vdd)/2
 let amp_error = amp - 10 * (v(inp) - v(ref))
 let out_error = out - 10 * (v(inp) - v(ref))
+
+* selected clock, chopper phases and the filter's bias
+let clock = mode_sel * v(clk10k_s) + (1 - mode_sel) * v(clk4k_s)
 let phase = v(xdut.ci1)
+let phase_out = v(xdut.co1)
+let bias = v(xdut.ilpf)
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt amp ref_error amp_error out_error phase
+wrdata offset.txt amp ref_error amp_error out_error clock phase phase_out bias
 .endc

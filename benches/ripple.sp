@@ -15,9 +15,11 @@
 * EMG keeps 20 chop periods: FOUT wanders by about 0.1 mV over a millisecond
 * there, which a shorter window reads as drift.
 .csparam tstop={mode ? 4m : 5m}
+.csparam mode_sel={mode}
 
 .control
-save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1) v(xdut.xamp.xstage.g1_dist) v(xdut.xamp.xstage.g1)
+save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1) v(xdut.co1) v(xdut.ilpf) v(clk4k_s) v(clk10k_s)
+save v(xdut.xamp.xstage.g1_dist) v(xdut.xamp.xstage.g1)
 tran 5u $&tstop 0 10u
 
 * DC at the input over the window
@@ -30,7 +32,12 @@ echo "inp_dc_mv = $&inp_dc_mv"
 let amp = v(aout) - v(ref)
 let out = v(fout) - v(ref)
 let ref_error = v(ref) - v(vdd)/2
+
+* selected clock, chopper phases and the filter's bias
+let clock = mode_sel * v(clk10k_s) + (1 - mode_sel) * v(clk4k_s)
 let phase = v(xdut.ci1)
+let phase_out = v(xdut.co1)
+let bias = v(xdut.ilpf)
 
 * test source across its own terminals
 let dist = v(xdut.xamp.xstage.g1_dist) - v(xdut.xamp.xstage.g1)
@@ -41,5 +48,5 @@ let amp_error = abs(amp - 10 * (v(inp) - v(ref))) - 10 * abs(dist)
 let out_error = out - 10 * (v(inp) - v(ref))
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.txt amp out ref_error amp_error out_error phase dist
+wrdata ripple.txt amp out ref_error amp_error out_error dist clock phase phase_out bias
 .endc

@@ -4,15 +4,22 @@
 .include build/bench/fc_stage.sp
 .include benches/fixture.inc
 
+.csparam mode_sel={mode}
+
 .control
-save i(vvdd) i(vvddd) v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1)
+save i(vvdd) i(vvddd) v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1) v(xdut.co1) v(xdut.ilpf) v(clk4k_s) v(clk10k_s)
 tran 2u 1m 0 5u
 let idd = -(i(vvdd) + i(vvddd))
 let ref_error = v(ref) - v(vdd)/2
 let amp_error = v(aout) - v(ref) - 10 * (v(inp) - v(ref))
 let out_error = v(fout) - v(ref) - 10 * (v(inp) - v(ref))
+
+* selected clock, chopper phases and the filter's bias
+let clock = mode_sel * v(clk10k_s) + (1 - mode_sel) * v(clk4k_s)
 let phase = v(xdut.ci1)
+let phase_out = v(xdut.co1)
+let bias = v(xdut.ilpf)
 set wr_singlescale
 set wr_vecnames
-wrdata supply.txt idd ref_error amp_error out_error phase
+wrdata supply.txt idd ref_error amp_error out_error clock phase phase_out bias
 .endc

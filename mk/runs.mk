@@ -12,7 +12,8 @@ RUNS_CORNERS := tt,ss_cold,ff_hot
 RUNS_MODES   := mode=0,1
 RUNS_JOBS    ?= 3
 
-.PHONY: run-psrr run-zin run-powerup run-mode-change run-clock-stop run-reset-release run-datasheet test-valid-time run-dead-source
+.PHONY: run-psrr run-zin run-powerup run-mode-change run-clock-stop run-reset-release run-datasheet test-valid-time run-dead-source \
+	run-dead-filter run-pulse-clock run-tone-windows
 
 # Each run simulates both modes at the three locked corners, at most RUNS_JOBS at once
 run-psrr: build/chop_ctrl.vvp layout
@@ -40,17 +41,41 @@ run-reset-release: build/chop_ctrl.vvp layout
 
 run-datasheet: run-psrr run-zin run-powerup run-mode-change run-clock-stop run-reset-release
 
+# Run benches on a patched copy of the last commit, where they must print no figure
+# $(call patched_run,folder,patch,benches,signoff sim options)
+define patched_run
+	rm -rf $(1)
+	mkdir -p $(1)/tree
+	git archive HEAD | tar -xf - -C $(1)/tree
+	patch -p1 -d $(1)/tree -i $(CURDIR)/$(2)
+	$(MAKE) -C $(1)/tree build
+	cd $(1)/tree && $(SIGNOFF) sim signoff/chopamp.toml $(3) $(4) --out ../sim 2>&1 | tee ../$(notdir $(1)).log
+endef
+
 # Tone and ripple at tt in both modes on a copy whose test source is dead
-# Both benches must print no figure. The copy holds the committed files only.
-DEAD_SOURCE := build/runs/dead_source
 run-dead-source:
-	rm -rf $(DEAD_SOURCE)
-	mkdir -p $(DEAD_SOURCE)/tree
-	git ls-files | tar -cf - -T - | tar -xf - -C $(DEAD_SOURCE)/tree
-	patch -p1 -d $(DEAD_SOURCE)/tree -i $(CURDIR)/tests/faults/dead_source.patch
-	$(MAKE) -C $(DEAD_SOURCE)/tree build
-	cd $(DEAD_SOURCE)/tree && $(SIGNOFF) sim signoff/chopamp.toml tone ripple -j 4 --corner tt --at $(RUNS_MODES) \
-		--out ../sim 2>&1 | tee ../dead_source.log
+	$(call patched_run,build/runs/dead_source,tests/faults/dead_source.patch,tone ripple,-j 4 --corner tt --at $(RUNS_MODES))
+
+# Gain, tone and ripple at tt in both modes on a copy whose filter has no bias
+run-dead-filter:
+	$(call patched_run,build/runs/dead_filter,tests/faults/dead_filter.patch,gain tone ripple,-j $(RUNS_JOBS) --corner tt --at $(RUNS_MODES))
+
+# Gain, tone and ripple at tt in EMG on a copy whose chop clocks are PULSE sources
+run-pulse-clock:
+	$(call patched_run,build/runs/pulse_clock,tests/faults/pulse_clock.patch,gain tone ripple,-j $(RUNS_JOBS) --corner tt --at mode=1)
+
+# Tone over 42 ms at tt and ss_cold in EMG, read over two 100 Hz periods from
+# each window start between 2 and 22 ms
+TONE_WINDOWS := build/runs/tone_windows
+run-tone-windows: build
+	$(SIGNOFF) sim $(CONFIG) tone -j 2 --corner tt,ss_cold --at mode=1 --at tone_stop=42m --out $(TONE_WINDOWS)/sim
+	for run in $(TONE_WINDOWS)/sim/spec/tone/*; do \
+		for start in 2 4 6 8 10 12 14 16 18 20 22; do \
+			printf '%s from %s ms: ' $$(basename $$run) $$start; \
+			tclsh scripts/fourier.tcl -dir $$run -file tone.txt -freq 100 -from $${start}m -to $$((start + 20))m \
+				-figure leak_pct:out:10:dist | tail -1; \
+		done; \
+	done | tee $(TONE_WINDOWS)/windows.log
 
 # Test the time-to-valid script on its own waveforms
 test-valid-time:

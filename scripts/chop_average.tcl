@@ -5,7 +5,8 @@
 # span there with -statistic pp, or the mean of each chop period's own span
 # with -statistic period_pp, on the simulator's own points, and prints it
 # times its scale. -source fails the run unless a vector's window mean is the
-# one intended, and -phase unless a chop phase toggled in every period. Usage:
+# one intended, and -phase unless a chop phase toggled in every period. The
+# checks of wave.tcl (start, drift, chop edges, bias, follow) come first. Usage:
 #   tclsh scripts/chop_average.tcl -file offset.txt -period 250u,100u -from 1m \
 #       -figure vos_uv:amp:1e5
 
@@ -62,6 +63,7 @@ proc chop_average::main {argv} {
     puts "note: $statistic over $count whole chop periods of [format %g $period] s, on [llength $times] points"
     wave::check_start $table $path $options
     wave::check_drift $window $path 0 $options
+    wave::check_window $table $window $path $options
     foreach spec [dict get $options phases] {
         wave::check_phase $spec $window $count $path
     }

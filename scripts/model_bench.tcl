@@ -11,6 +11,10 @@ namespace eval model_bench {
     # which are no chopping ripple, and is printed beside it.
     variable ripple_options {-period 250u,100u -from 3m,2m -figure pp_mv:out:1000
         -start ref_error:0:10m -drift out:0.1m:0:250u,100u}
+
+    # the transistor run's own checks of its chop edges and its filter
+    variable transistor_options {-edges phase:clock:10n:50n -edges phase_out:clock:10n:50n
+        -bias bias:0.2:0.9 -follow out:amp:5m}
 }
 
 proc model_bench::setting {name} {
@@ -65,11 +69,11 @@ proc model_bench::spice {dir name title source {prelude ""}} {
 }
 
 # Measure one ripple file, as the ripple bench does
-proc model_bench::ripple {dir file {statistic period_pp}} {
+proc model_bench::ripple {dir file {statistic period_pp} {extra {}}} {
     variable root
     variable ripple_options
     set script [file join $root scripts chop_average.tcl]
-    if {[catch {exec tclsh $script -file $file -dir $dir -statistic $statistic {*}$ripple_options} output]} {
+    if {[catch {exec tclsh $script -file $file -dir $dir -statistic $statistic {*}$ripple_options {*}$extra} output]} {
         error "ripple of $file not measured: $output"
     }
     foreach line [split $output "\n"] {
@@ -143,6 +147,7 @@ proc model_bench::model_held {dir parameters vdd vddd mode} {
 }
 
 proc model_bench::main {} {
+    variable transistor_options
     set dir [setting SIGNOFF_DIR]
     set corner [setting SIGNOFF_CORNER]
     set mode [setting SIGNOFF_MODE]
@@ -166,7 +171,7 @@ proc model_bench::main {} {
 
     # Run the transistor ripple case, then the model to the same stop time
     spice $dir ripple "chopamp model bench: transistor ripple case" benches/ripple.sp
-    set transistors [ripple $dir ripple.txt]
+    set transistors [ripple $dir ripple.txt period_pp $transistor_options]
     set window [ripple $dir ripple.txt pp]
     set stop [lindex [dict get [wave::read [file join $dir ripple.txt]] time] end]
     model_ripple $dir $parameters $stop

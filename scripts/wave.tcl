@@ -88,6 +88,26 @@ proc wave::cut {table start} {
     return $window
 }
 
+# Return the table up to time end, its last row interpolated
+proc wave::until {table end} {
+    set times [lindex [dict values $table] 0]
+    set slack [expr {1e-9 * ([lindex $times end] - [lindex $times 0])}]
+    set index [lsearch -sorted -real -bisect $times $end]
+    if {$index < 0} { error "the window end at [format %g $end] s lies before the first sample" }
+    set window [dict create]
+    if {abs([lindex $times $index] - $end) <= $slack || $index + 1 >= [llength $times]} {
+        dict for {name values} $table { dict set window $name [lrange $values 0 $index] }
+        return $window
+    }
+    set t0 [lindex $times $index]
+    set share [expr {($end - $t0) / ([lindex $times $index+1] - $t0)}]
+    dict for {name values} $table {
+        set v0 [lindex $values $index]
+        dict set window $name [concat [lrange $values 0 $index] [expr {$v0 + $share * ([lindex $values $index+1] - $v0)}]]
+    }
+    return $window
+}
+
 # Return the index of the sample nearest to time, or fail if none lies within slack
 proc wave::nearest {times time slack what} {
     set index [lsearch -sorted -real -bisect $times $time]
@@ -164,6 +184,150 @@ proc wave::check_phase {spec window count path} {
         error "$vector has $edges edges in $count chop periods, not [expr {2 * $count}]: the chop phases did not toggle at the chop clock"
     }
     puts "note: $vector has $edges edges in $count chop periods"
+}
+
+# Read "vector:clock:delay:tolerance" for a check of each phase edge against its clock edge
+proc wave::edges_spec {text} {
+    set parts [split $text :]
+    if {[llength $parts] != 4} { error "edge check '$text' is not vector:clock:delay:tolerance" }
+    lassign $parts vector clock delay tolerance
+    set delay [number $delay]
+    set tolerance [number $tolerance]
+    if {$delay < 0 || $tolerance <= 0} { error "edge check '$text' needs a delay of at least 0 and a positive tolerance" }
+    list $vector $clock $delay $tolerance
+}
+
+# Return the times at which values cross the middle of their span, each with
+# the spacing of the two samples around it
+proc wave::crossings {times values} {
+    set level [expr {0.5 * ([tcl::mathfunc::max {*}$values] + [tcl::mathfunc::min {*}$values])}]
+    set found {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {($v0 > $level) != ($v1 > $level)} {
+            lappend found [list [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}] [expr {$t1 - $t0}]]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $found
+}
+
+# Fail unless every phase edge in the window lies delay +- tolerance after a
+# clock edge, and every clock edge has its phase edge
+# A clock edge whose samples lie further apart than the tolerance was stepped
+# over by the simulator, and fails too. Edges whose partner would fall outside
+# the window are left out at either end.
+proc wave::check_edges {spec window path} {
+    lassign $spec vector clock delay tolerance
+    set times [lindex [dict values $window] 0]
+    set start [lindex $times 0]
+    set end [lindex $times end]
+    set clock_edges [crossings $times [column $window $clock $path]]
+    set phase_edges [crossings $times [column $window $vector $path]]
+    if {[llength $clock_edges] < 2} { error "$clock makes [llength $clock_edges] edges in the window: no clock to check $vector against" }
+    foreach edge $clock_edges {
+        lassign $edge time spacing
+        if {$spacing > $tolerance} {
+            error [format "the %s edge at %.9g s lies between samples %.3g ns apart: the simulator stepped over it" \
+                $clock $time [expr {$spacing * 1e9}]]
+        }
+    }
+    set clock_times [lmap edge $clock_edges { lindex $edge 0 }]
+    set phase_times [lmap edge $phase_edges { lindex $edge 0 }]
+
+    # each phase edge against the clock edge before it
+    set shortest Inf
+    set longest -Inf
+    set checked 0
+    foreach time $phase_times {
+        if {$time - $delay - $tolerance < $start} continue
+        set index [lsearch -sorted -real -bisect $clock_times $time]
+        set late [expr {$index < 0 ? Inf : $time - [lindex $clock_times $index]}]
+        if {abs($late - $delay) > $tolerance} {
+            error [format "the %s edge at %.9g s is %.4g ns after its %s edge, not %.4g ns within %.4g ns: a chop edge came late" \
+                $vector $time [expr {$late * 1e9}] $clock [expr {$delay * 1e9}] [expr {$tolerance * 1e9}]]
+        }
+        set shortest [expr {min($shortest, $late)}]
+        set longest [expr {max($longest, $late)}]
+        incr checked
+    }
+
+    # each clock edge against the phase edge after it
+    foreach time $clock_times {
+        if {$time + $delay + $tolerance > $end} continue
+        set index [lsearch -sorted -real -bisect $phase_times [expr {$time + $delay + $tolerance}]]
+        set late [expr {$index < 0 ? Inf : [lindex $phase_times $index] - $time}]
+        if {abs($late - $delay) > $tolerance} {
+            error [format "the %s edge at %.9g s has no %s edge %.4g ns after it within %.4g ns: a chop edge is missing" \
+                $clock $time $vector [expr {$delay * 1e9}] [expr {$tolerance * 1e9}]]
+        }
+    }
+    if {$checked == 0} { error "$vector makes no edge in the window" }
+    puts [format "note: %s has %d edges in the window, each %.4g to %.4g ns after its %s edge" \
+        $vector $checked [expr {$shortest * 1e9}] [expr {$longest * 1e9}] $clock]
+}
+
+# Read "vector:low:high" for a bias that must hold at both ends of the run
+proc wave::bias_spec {text} {
+    set parts [split $text :]
+    if {[llength $parts] != 3} { error "bias check '$text' is not vector:low:high" }
+    lassign $parts vector low high
+    set low [number $low]
+    set high [number $high]
+    if {$low >= $high} { error "bias check '$text' needs low under high" }
+    list $vector $low $high
+}
+
+# Fail unless a bias lies inside its range at t = 0 and at the last sample
+proc wave::check_bias {spec table path} {
+    lassign $spec vector low high
+    set times [lindex [dict values $table] 0]
+    set values [column $table $vector $path]
+    foreach index {0 end} what {"t = 0" "the end"} {
+        set value [lindex $values $index]
+        if {$value < $low || $value > $high} {
+            error [format "%s is %.4g V at %s, outside %.4g to %.4g V: the block is not biased" \
+                $vector $value $what $low $high]
+        }
+    }
+    puts [format "note: %s is %.4g V at t = 0 and %.4g V at %.6g s" $vector [lindex $values 0] [lindex $values end] [lindex $times end]]
+}
+
+# Read "vector:reference:tolerance" for a mean that must follow another
+proc wave::follow_spec {text} {
+    set parts [split $text :]
+    if {[llength $parts] != 3} { error "follow check '$text' is not vector:reference:tolerance" }
+    lassign $parts vector reference tolerance
+    set tolerance [number $tolerance]
+    if {$tolerance <= 0} { error "follow check '$text' needs a positive tolerance" }
+    list $vector $reference $tolerance
+}
+
+# Fail unless the mean of vector over the window's whole chop periods lies
+# within tolerance of the reference's mean over the same periods
+# A filter of unity gain at DC, once alive, holds its output's mean on its
+# input's, while a dead one stays where the operating point left it.
+proc wave::check_follow {spec window path} {
+    lassign $spec vector reference tolerance
+    set times [lindex [dict values $window] 0]
+    set means {}
+    foreach name [list $vector $reference] {
+        set area 0.0
+        set values [column $window $name $path]
+        foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+            set area [expr {$area + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
+        }
+        lappend means [expr {$area / ([lindex $times end] - [lindex $times 0])}]
+    }
+    lassign $means mean base
+    if {abs($mean - $base) > $tolerance} {
+        error [format "%s's mean over the window is %.4g mV, %s's %.4g mV, more than %.4g mV apart: the block does not follow its input" \
+            $vector [expr {$mean * 1e3}] $reference [expr {$base * 1e3}] [expr {$tolerance * 1e3}]]
+    }
+    puts [format "note: %s's mean over the window is %.4g mV, %s's %.4g mV" \
+        $vector [expr {$mean * 1e3}] $reference [expr {$base * 1e3}]]
 }
 
 # Read a time such as 250u or 1e-3
@@ -322,6 +486,13 @@ proc wave::check_state {table path index options} {
     check_drift $table $path $index $options
 }
 
+# Check the chop edges, the biases and the followed means, or fail
+proc wave::check_window {table window path options} {
+    foreach spec [dict get $options edges] { check_edges $spec $window $path }
+    foreach spec [dict get $options biases] { check_bias $spec $table $path }
+    foreach spec [dict get $options follows] { check_follow $spec $window $path }
+}
+
 # Check the state at t = 0, or fail
 proc wave::check_start {table path options} {
     set times [lindex [dict values $table] 0]
@@ -361,6 +532,9 @@ proc wave::options {argv defaults} {
     set drifts {}
     set sources {}
     set phases {}
+    set edges {}
+    set biases {}
+    set follows {}
     foreach {key value} $argv {
         if {$key eq "-figure"} {
             lappend figures [figure_spec $value]
@@ -368,6 +542,12 @@ proc wave::options {argv defaults} {
             lappend sources [source_spec $value]
         } elseif {$key eq "-phase"} {
             lappend phases [phase_spec $value]
+        } elseif {$key eq "-edges"} {
+            lappend edges [edges_spec $value]
+        } elseif {$key eq "-bias"} {
+            lappend biases [bias_spec $value]
+        } elseif {$key eq "-follow"} {
+            lappend follows [follow_spec $value]
         } elseif {$key eq "-start"} {
             lappend starts [start_spec $value]
         } elseif {$key eq "-drift"} {
@@ -385,6 +565,9 @@ proc wave::options {argv defaults} {
     dict set options drifts $drifts
     dict set options sources $sources
     dict set options phases $phases
+    dict set options edges $edges
+    dict set options biases $biases
+    dict set options follows $follows
     if {[dict get $options -dir] eq ""} {
         if {![info exists ::env(SIGNOFF_DIR)]} { error "no -dir and no SIGNOFF_DIR" }
         dict set options -dir $::env(SIGNOFF_DIR)

@@ -57,5 +57,78 @@ check "a negative scale reads -2.0 V" [expr {$code == 0 && [near [figure $output
 lassign [run chop_average.tcl [list -dir $cases -file ramp_uneven.txt -period 4m -from 0 -figure mean:amp:1]] code output
 check "a window longer than the run fails" [expr {$code != 0 && [figure $output mean] eq ""}] $output
 
+puts "testing the chop edges against their clock"
+set edges [list -dir $cases -period 100u -from 0.2m -figure level:phase:1]
+lassign [run chop_average.tcl [concat $edges -file edges_good.txt -edges phase:clock:15n:50n]] code output
+check "phase edges 14.5 to 15.5 ns after their clock edges pass" \
+    [expr {$code == 0 && [string match "*phase has 36 edges in the window, each 14.5 to 15.5 ns*" $output]}] $output
+lassign [run chop_average.tcl [concat $edges -file edges_late.txt -edges phase:clock:15n:50n]] code output
+check "one phase edge 1 us late fails" [expr {$code != 0 && [string match "*came late*" $output] && [figure $output level] eq ""}] $output
+lassign [run chop_average.tcl [concat $edges -file edges_stepped.txt -edges phase:clock:15n:50n]] code output
+check "a clock rise between samples 1 us apart fails" \
+    [expr {$code != 0 && [string match "*stepped over it*" $output] && [figure $output level] eq ""}] $output
+lassign [run chop_average.tcl [concat $edges -file edges_missing.txt -edges phase:clock:15n:50n]] code output
+check "a clock period with no phase edges fails" \
+    [expr {$code != 0 && [string match "*is missing*" $output] && [figure $output level] eq ""}] $output
+lassign [run chop_average.tcl [concat $edges -file edges_good.txt -edges phase:clock:100n:50n]] code output
+check "edges 15 ns after the clock fail against a delay of 100 ns" [expr {$code != 0 && [figure $output level] eq ""}] $output
+lassign [run chop_average.tcl [concat $edges -file edges_good.txt -edges clock:phase:15n:50n]] code output
+check "clock and phase swapped fail" [expr {$code != 0 && [figure $output level] eq ""}] $output
+lassign [run chop_average.tcl [concat $edges -file edges_good.txt -edges phase:clock:15n]] code output
+check "a garbled edge check fails" [expr {$code != 0 && [figure $output level] eq ""}] $output
+lassign [run chop_average.tcl [concat $edges -file ripple_good.txt -edges phase:clock:15n:50n]] code output
+check "a file with no clock fails" [expr {$code != 0 && [figure $output level] eq ""}] $output
+
+puts "testing the filter's bias and its mean against AOUT's"
+set alive [list -dir $cases -period 100u -from 0.5m -figure mean_mv:out:1000 -bias bias:0.3:0.8 -follow out:amp:1m]
+lassign [run chop_average.tcl [concat $alive -file bias_good.txt]] code output
+check "a bias of 0.5 V at both ends and FOUT on AOUT's 2 mV pass" \
+    [expr {$code == 0 && [near [figure $output mean_mv] 2.0 1e-6]}] $output
+lassign [run chop_average.tcl [concat $alive -file bias_dead.txt]] code output
+check "a bias dead from the start fails" [expr {$code != 0 && [string match "*at t = 0*" $output] && [figure $output mean_mv] eq ""}] $output
+lassign [run chop_average.tcl [concat $alive -file bias_dies.txt]] code output
+check "a bias that dies before the end fails" [expr {$code != 0 && [string match "*at the end*" $output] && [figure $output mean_mv] eq ""}] $output
+lassign [run chop_average.tcl [concat $alive -file bias_stuck.txt]] code output
+check "FOUT 18 mV away from AOUT's mean fails" [expr {$code != 0 && [string match "*does not follow*" $output] && [figure $output mean_mv] eq ""}] $output
+lassign [run chop_average.tcl [list -dir $cases -period 100u -from 0.5m -figure mean_mv:out:1000 -follow amp:out:1m -file bias_stuck.txt]] code output
+check "the same with the vectors swapped fails" [expr {$code != 0 && [figure $output mean_mv] eq ""}] $output
+lassign [run chop_average.tcl [concat $alive -file bias_good.txt -bias bias:0.8:0.3]] code output
+check "a bias range upside down fails" [expr {$code != 0 && [figure $output mean_mv] eq ""}] $output
+lassign [run chop_average.tcl [concat $alive -file bias_good.txt -follow out:amp]] code output
+check "a garbled follow check fails" [expr {$code != 0 && [figure $output mean_mv] eq ""}] $output
+
+puts "testing the leak over consecutive periods"
+set steady [list -dir $cases -freq 100 -from 20m -figure leak_pct:out:10:dist]
+lassign [run fourier.tcl [concat $steady -file tone_tone.txt -agree 0.1:0.001]] code output
+check "a steady 0.5 % leak over two periods reads 0.5 %" [expr {$code == 0 && [near [figure $output leak_pct] 0.5 0.002]}] $output
+lassign [run fourier.tcl [concat $steady -file tone_grows.txt -agree 0.1:0.001]] code output
+check "a leak that doubles from one period to the next fails" [expr {$code != 0 && [figure $output leak_pct] eq ""}] $output
+lassign [run fourier.tcl [concat $steady -file tone_shrinks.txt -agree 0.1:0.001]] code output
+check "a leak that halves from one period to the next fails" [expr {$code != 0 && [figure $output leak_pct] eq ""}] $output
+lassign [run fourier.tcl [concat $steady -file tone_grows.txt -agree 0.1:1.0]] code output
+check "the same change passes under a floor of 1 percentage point" [expr {$code == 0 && [near [figure $output leak_pct] 0.75 0.002]}] $output
+lassign [run fourier.tcl [list -dir $cases -freq 100 -from 30m -figure leak_pct:out:10:dist -file tone_tone.txt -agree 0.1:0.001]] code output
+check "one whole period cannot be compared and fails" [expr {$code != 0 && [figure $output leak_pct] eq ""}] $output
+lassign [run fourier.tcl [concat $steady -file tone_tone.txt -agree 0.1]] code output
+check "a garbled agreement check fails" [expr {$code != 0 && [figure $output leak_pct] eq ""}] $output
+
+puts "testing a window that ends before the run"
+lassign [run fourier.tcl [list -dir $cases -freq 100 -from 10m -to 30m -figure leak_pct:out:10:dist -file tone_grows.txt -agree 0.1:0.001]] code output
+check "the two 50 uV periods before 30 ms read 0.5 %" [expr {$code == 0 && [near [figure $output leak_pct] 0.5 0.002]}] $output
+lassign [run fourier.tcl [list -dir $cases -freq 100 -from 10m -to 50m -figure leak_pct:out:10:dist -file tone_tone.txt]] code output
+check "a window end after the run fails" [expr {$code != 0 && [figure $output leak_pct] eq ""}] $output
+
+puts "testing the written-out clocks against their script"
+set written [exec tclsh [file join $root scripts clocks.tcl]]
+set channel [open [file join $root benches clocks.inc] r]
+set committed [string trimright [read $channel] "\n"]
+close $channel
+check "benches/clocks.inc is what scripts/clocks.tcl writes" [expr {$written eq $committed}] "run tclsh scripts/clocks.tcl > benches/clocks.inc"
+check "the 4 kHz clock first rises at 62.5 us and the 10 kHz one at 25 us" \
+    [expr {[string match "*vclk4 clk4k_s 0 pwl(0 0\n+ 6.25e-05 0 6.251e-05 *" $written]
+        && [string match "*vclk10 clk10k_s 0 pwl(0 0\n+ 2.5e-05 0 2.501e-05 *" $written]}] [string range $written 0 600]
+check "the 199 periods of 4 kHz and 499 of 10 kHz that fit in 50 ms are written" \
+    [expr {[regexp -all -line {^\+ .*/4k\} 0$} $written] == 199 && [regexp -all -line {^\+ .*/10k\} 0$} $written] == 499}] ""
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
