@@ -71,6 +71,7 @@ test-scripts:
 	tclsh tests/test_scripts.tcl
 	tclsh tests/test_waves.tcl
 	tclsh tests/test_records.tcl
+	tclsh tests/test_logic_bench.tcl
 
 test-flow:
 	tclsh tests/test_flow.tcl

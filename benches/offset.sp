@@ -9,6 +9,7 @@
 
 .control
 save v(aout) v(fout) v(ref) v(vdd) v(inp) v(xdut.ci1) v(xdut.co1) v(xdut.ilpf) v(clk4k_s) v(clk10k_s)
+save v(xdut.xlpf.xota1.left) v(xdut.xlpf.xota2.left)
 save i(v.xdut.xamp.xstage.vic1) i(v.xdut.xamp.xstage.vic2)
 tran 2u $&tstop 0 5u
 
@@ -35,11 +36,14 @@ let amp_error = amp - 10 * (v(inp) - v(ref))
 let out_error = out - 10 * (v(inp) - v(ref))
 
 * selected clock, chopper phases and the filter's bias
+* Each OTA's mirror holds its tail current, so its Vsg shows a live tail.
 let clock = mode_sel * v(clk10k_s) + (1 - mode_sel) * v(clk4k_s)
 let phase = v(xdut.ci1)
 let phase_out = v(xdut.co1)
 let bias = v(xdut.ilpf)
+let vsg_ota1 = v(vdd) - v(xdut.xlpf.xota1.left)
+let vsg_ota2 = v(vdd) - v(xdut.xlpf.xota2.left)
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt amp ref_error amp_error out_error clock phase phase_out bias
+wrdata offset.txt amp ref_error amp_error out_error clock phase phase_out bias vsg_ota1 vsg_ota2
 .endc

@@ -422,9 +422,11 @@ Long records on the model
 
 ``make run-model-records`` runs the model and noise benches at tt in both
 modes, then ``scripts/model_records.tcl`` runs the real-number model with the
-parameters that the model bench fitted to the block runs at tt (the five
-first-stage leaves extracted, capacitance). Every figure in this section
-comes from the model, not from the transistors.
+parameters that the model bench fitted to the block runs at tt in mode 0 (the
+five first-stage leaves extracted, capacitance). Every figure in this section
+comes from the model, not from the transistors. The figures referred to INP
+are divided by the DC gain from INP to FOUT of those block runs, the
+closed-loop gain times the filter's DC gain, which is 9.9958 in both modes.
 
 The ECG-shaped record is 10 s of beats at 72 a minute with 1 mV R waves, in
 ECG mode. The shape is a sum of Gaussian waves on the phase of each beat,
@@ -432,13 +434,13 @@ with the angles, widths and weights of Table 1 of McSharry et al., "A
 dynamical model for generating synthetic electrocardiogram signals" (IEEE
 Transactions on Biomedical Engineering, 2003). From 1 s on, the R waves
 reach 9.956 mV at FOUT - REF, and the rms difference between FOUT - REF and
-ten times the input is 1.22 % of the 10 mV R wave.
+the input times 9.9958 is 1.221 % of the R wave times that gain.
 
 The output noise was taken over 60 s with no input, the amplifier's and the
 filter's noise densities from the noise bench (estimates from .noise) taken
 as white, then filtered by a second-order high-pass at 0.05 Hz and a
 fourth-order Butterworth low-pass at 150 Hz, and referred to INP by the gain
-of 10. The first 20 s were left out. The white densities leave out the
+of 9.9958. The first 20 s were left out. The white densities leave out the
 flicker noise of the filter's OTAs below 10 Hz, so these figures are low by
 that share.
 
@@ -451,15 +453,15 @@ that share.
      - 6.6 x rms (uVpp)
      - Observed peak-to-peak over 40 s (uVpp)
    * - ECG
-     - 35.9, 132.7
-     - 1.695
+     - 35.91, 132.7
+     - 1.696
      - 11.19
-     - 14.38
+     - 14.39
    * - EMG
-     - 34.4, 87.5
-     - 1.203
-     - 7.94
-     - 10.46
+     - 34.35, 87.53
+     - 1.204
+     - 7.945
+     - 10.47
 
 The gain from INP to FOUT - REF was taken with 5 mV sines after 20 ms of
 settling, over whole periods (at least 10 ms).
@@ -514,8 +516,10 @@ settling, over whole periods (at least 10 ms).
      - 0.207
 
 The amplifier has no high-pass, so the gain holds to 0.05 Hz. Against the
-transistors at 100 Hz (gain bench at tt, 10.095 in ECG and 10.020 in EMG),
-the model reads 0.2 % high in ECG.
+transistors at 100 Hz (``signoff sim signoff/chopamp.toml gain --corner tt
+--at mode=0,1``, the five first-stage leaves extracted, clocks written out
+edge by edge: 10.093 in ECG and 10.020 in EMG), the model reads 0.22 % high
+in ECG and 0.01 % high in EMG.
 
 Run times and attempts of the datasheet runs
 --------------------------------------------
@@ -616,7 +620,8 @@ and 2,456 rejected time points. 85 % of the accepted points lie within 50 ns
 after an edge of the 10 kHz clock, about 280 an edge, where the 1 ns edge of
 chop_ctrl's output passes the kit buffer, the level shifter and chop_drv's
 non-overlap chain; an edge of the unused 4 kHz clock costs about 10 points.
-Each point costs about 1.5 ms on one thread, most of it in the PSP devices.
+Each of the 9,008 points, accepted or rejected, costs about 5.4 ms on one
+thread, most of it in the PSP devices.
 The same stretch was run with other options (``build/work`` decks made from
 the bench, not kept):
 
@@ -721,7 +726,7 @@ Merged extraction
 ``make merged`` joins the parallel fingers of each drawn leaf into one kit
 device with summed w, ng and junction areas (``scripts/merge_fingers.tcl``,
 tests in ``tests/test_merge_fingers.tcl``). It takes the first stage from
-146 MOS devices to 26 and the whole netlist from 257 to 138, and signoff's
+146 MOS devices to 26 and the whole netlist from 257 to 137, and signoff's
 match accepts it for every leaf (``extracted`` beside ``layout`` in copies
 of the leaf configurations, ``--only pex``). At tt it agrees with the
 finger-by-finger extraction on every figure that was compared:
@@ -797,17 +802,35 @@ the 101 tests:
 Logic checks
 ------------
 
-The logic bench (``signoff sim signoff/chopamp.toml logic``) puts 1 mV DC on
-the model's pair test source once each phase has settled and requires FOUT's
-mean over a whole 100 Hz period within 0.1 mV of the period before. At tt
-the mean moved by 1.4 uV in ECG and 0.0 uV in EMG; on a copy whose chop_ctrl
-holds CHOP (``tests/faults/chop_gate_without_clocks.patch``) it moved by
--9.90 mV and the bench counted 12 failures, while the FOUT amplitude checks
-still passed as the review found. The gain of a 600 Hz tone read 0.2896 in
-ECG and 0.9936 in EMG against 0.2896 and 0.9937 from the fitted filter. The
-bench took 86 s. The Icarus reset test on a copy with CHOP and FSEL unknown
-from 1 ms now ends by itself in about 0.04 s with failures, where the old
-test had to be stopped by ``timeout``.
+The logic bench (``signoff sim signoff/chopamp.toml logic``, the model fitted
+to block runs at tt with the five first-stage leaves extracted) puts 1 mV DC
+on the model's pair test source once each phase has settled and requires
+FOUT's mean over a whole 100 Hz period within 0.1 mV of the period before.
+These pair-source checks are counted on their own as logic.pair_failures as
+well as among logic.failures. On the product the mean moved by 1.4 uV in ECG
+and 0.0 uV in EMG, and the bench printed 0 failures, 0 pair failures and 0
+unknown outputs in 83 s. The gain of a 600 Hz tone read 0.2896 in ECG and
+0.9936 in EMG against 0.2896 and 0.9937 from the fitted filter.
+
+On a copy whose chop_ctrl holds CHOP
+(``tests/faults/chop_gate_without_clocks.patch``) the mean moved by -9.996 mV
+in each of the four cases, and the bench printed 12 failures, 4 of them pair
+failures, so the copy missed both logic_failures and logic_pair_failures. With
+every other check of the testbench turned off in that copy as well (the CHOP
+period, FSEL, FSEL edge, pulse width, amplitude, filter and reset checks and
+the count of unknown outputs), the bench printed 0 failures and still 4 pair
+failures.
+
+The Icarus reset test (``make test-logic``) passes 28 checks on the product
+with no unknown sample. Its copy with CHOP and FSEL unknown from 1 ms ends by
+itself with 10,391 failures and 10,375 unknown samples, and the test requires
+that count above 0. With the 1 us sampler removed from the testbench and the
+watchdog moved to 50 s, that copy still ends with 15 failures from the
+period, FSEL and reset checks, but the test now fails on its count of 0
+unknown samples. A copy of the test whose clocks are never enabled
+(``tests/faults/reset_clocks_never_start.patch``) ends on the watchdog's
+failing line at 50 ms with one failure. With the watchdog removed, the same
+copy runs into the 60 s ``timeout`` and the test fails.
 
 Model with one sign on the pair
 -------------------------------
@@ -818,13 +841,12 @@ the model bench printed at tt ``model.ripple_error_db`` 1.41 dB in ECG and
 ``model.ecg_filter_hz`` 327.4, 215.1 and 544 Hz. A copy with
 ``tests/faults/lpf_half_c1.patch`` read 449.9 Hz at tt in ECG, outside the
 300 to 400 Hz of the project row, with the ripple agreement at 0.10 dB. The
-model records now divide by the DC gain from INP to FOUT of the block runs
-(9.9958 in both modes at tt), not by 10; the records above were not made
-again with that gain, which moves them by about 0.04 %. These runs were made on the
-transistor ripple read on the simulator's own points, which raised the
-transistor ripple at tt in ECG from 0.0855 to 0.106 mV, and before the
-ripple window and options of the CI changed again; the CI's own figures are
-in the table below.
+model records divide by the DC gain from INP to FOUT of the block runs
+(9.9958 in both modes at tt), not by 10, and the records above were made
+with that gain. These runs were made on the transistor ripple read on the
+simulator's own points, which raised the transistor ripple at tt in ECG from
+0.0855 to 0.106 mV, and before the ripple window and options of the CI
+changed again; the CI's own figures are in the table below.
 
 Disturbance rows with a dead source
 -----------------------------------

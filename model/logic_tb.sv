@@ -24,6 +24,7 @@ module logic_tb #(
     logic run10k = 1'b1;
     int   passed = 0;
     int   failed = 0;
+    int   pair_failed = 0;
     int   unknown = 0;
     real  last_chop_edge = 0.0;
     bit   last_edge_running = 1'b0;
@@ -192,6 +193,7 @@ module logic_tb #(
     // window it falls in. A CHOP that stops passes the source on as 10 mV.
     task automatic check_pair_source(input string name);
         real undisturbed, shift;
+        bit chopped;
         int start;
         start = periods;
         wait (periods > start);
@@ -203,7 +205,10 @@ module logic_tb #(
         dut.pair_test = 0.0;
         $display("[%0.3f ms] %s: FOUT - REF mean %0.4f mV, %0.4f mV with 1 mV at the pair", $realtime * 1.0e-6,
                  name, undisturbed * 1.0e3, means[$] * 1.0e3);
-        check({name, ": 1 mV at the pair is chopped away from FOUT's mean"}, abs(shift) < MEAN_LIMIT);
+        chopped = abs(shift) < MEAN_LIMIT;
+        check({name, ": 1 mV at the pair is chopped away from FOUT's mean"}, chopped);
+        if (!chopped)
+            pair_failed++;
     endtask
 
     function automatic real abs(input real value);
@@ -261,6 +266,7 @@ module logic_tb #(
 
         check("no unknown output", unknown == 0);
         $display("failures = %0d", failed);
+        $display("pair_failures = %0d", pair_failed);
         $display("unknown_outputs = %0d", unknown);
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);

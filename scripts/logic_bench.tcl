@@ -22,25 +22,37 @@ proc logic_bench::main {} {
     model_bench::icarus $dir logic_tb $generated \
         [list -Plogic_tb.VDD=[model_bench::setting SIGNOFF_VDD] -Plogic_tb.VDDD=[model_bench::setting SIGNOFF_VDDD]] \
         logic.log
-    set log [file join $dir logic.log]
+    lassign [read_log [file join $dir logic.log]] figures notes
+    foreach note $notes { puts "note: $note" }
+    dict for {name value} $figures { puts "$name = $value" }
+}
+
+# Return the figures and timed lines of a testbench log
+# Every figure must be there, and the summary line too, because a run that
+# stops early prints neither.
+proc logic_bench::read_log {log} {
+    if {![file readable $log]} { error "testbench log $log is missing" }
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    set figures {}
+    set found {}
+    set notes {}
     foreach line [split [string trim $text] "\n"] {
-        if {[regexp {^(failures|unknown_outputs) = ([0-9]+)$} $line - name value]} {
-            dict set figures $name $value
+        if {[regexp {^(failures|pair_failures|unknown_outputs) = ([0-9]+)$} $line - name value]} {
+            dict set found $name $value
         } elseif {[regexp {^\[} $line]} {
-            puts "note: $line"
+            lappend notes $line
         }
     }
     if {![regexp -line {^[0-9]+ passed, [0-9]+ failed$} $text]} {
         error "the testbench stopped before its summary (see $log)"
     }
-    foreach name {failures unknown_outputs} {
-        if {![dict exists $figures $name]} { error "the testbench printed no $name (see $log)" }
-        puts "$name = [dict get $figures $name]"
+    set figures {}
+    foreach name {failures pair_failures unknown_outputs} {
+        if {![dict exists $found $name]} { error "the testbench printed no $name (see $log)" }
+        dict set figures $name [dict get $found $name]
     }
+    list $figures $notes
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

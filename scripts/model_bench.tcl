@@ -14,7 +14,7 @@ namespace eval model_bench {
 
     # the transistor run's own checks of its chop edges and its filter
     variable transistor_options {-edges phase:clock:10n:50n -edges phase_out:clock:10n:50n
-        -bias bias:0.2:0.9 -follow out:amp:5m}
+        -bias bias:0.2:0.9 -bias vsg_ota1:0.8:2.2 -bias vsg_ota2:0.8:2.2 -follow out:amp:5m}
 }
 
 proc model_bench::setting {name} {

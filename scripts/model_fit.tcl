@@ -241,21 +241,11 @@ proc model_fit::log_values {path} {
     return $values
 }
 
-# Return AOUT - REF of the model held with CHOP at phase and INP on REF
-# This is the DC state of the model's advance task, where the loop settles
-# at A (drive - BETA aout) and the drive is the chopped pair sum plus VOS_OUT.
-proc model_fit::held_aout {parameters phase} {
-    dict with parameters {
-        set open [expr {$STAGE_GAIN * $OUTPUT_GAIN}]
-        set drive [expr {($phase ? 1.0 : -1.0) * $PAIR_SIGN * $VOS_PAIR + $VOS_OUT}]
-    }
-    expr {$open * $drive / (1.0 + $open * [dict get $parameters BETA])}
-}
-
 # Fail unless a model's held AOUT (V) is the block run's
-# A right fit reproduces the block run to rounding. The tolerance of 1 uV plus
-# 0.1 % of the larger held value is 0.1 uV at the input, and a swap of the two
-# phases or a wrong split between the offsets moves AOUT by far more.
+# The model run held in Icarus reproduces the block run to rounding. The
+# tolerance of 1 uV plus 0.1 % of the larger held value is 0.1 uV at the input,
+# and a swap of the two phases or a wrong split between the offsets moves AOUT
+# by far more.
 proc model_fit::check_held {what phase model high low} {
     set measured [expr {$phase ? $high : $low}]
     set tolerance [expr {1e-6 + 1e-3 * max(abs($high), abs($low))}]
@@ -269,7 +259,6 @@ proc model_fit::check_held {what phase model high low} {
 # Turn the block figures into the model's parameters
 # Each held phase gives aout = G (pair_gain_N / G * vos_pair + vos_out), where
 # the pair's offset sits at the test source's gate and so shares its transfer.
-# The model applies PAIR_SIGN to both, so its held phases come out as these.
 proc model_fit::parameters {dir} {
     set loop [loop $dir]
     set ecg [closed [file join $dir blocks_closed_0.txt]]
@@ -329,13 +318,6 @@ proc model_fit::parameters {dir} {
         check_filter_3db_hz_1 [dict get $emg filter_3db_hz] \
         check_aout_mv_0 [expr {$low * 1e3}] \
         check_aout_mv_1 [expr {$high * 1e3}]]
-
-    # Check the model's held phases against the block runs
-    foreach phase {0 1} {
-        set model [held_aout $parameters $phase]
-        check_held "the fitted model" $phase $model $high $low
-        dict set parameters check_model_aout_mv_$phase [expr {$model * 1e3}]
-    }
     return $parameters
 }
 

@@ -139,14 +139,16 @@ proc reset_tables {source} {
 }
 
 # Compile and run the reset test on one RTL file, returning {exit_code output}
-proc run_reset_test {name rtl} {
+proc run_reset_test {name rtl {testbench ""}} {
     global root work time_limit
+    if {$testbench eq ""} { set testbench [file join $root tests chop_ctrl_reset_tb.sv] }
     set dir [file join $work $name]
     file mkdir $dir
     set image [file join $dir chop_ctrl_reset_tb.vvp]
-    if {[catch {exec iverilog -g2012 -s chop_ctrl_reset_tb -o $image $rtl [file join $root tests chop_ctrl_reset_tb.sv] 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -s chop_ctrl_reset_tb -o $image $rtl $testbench 2>@1} message]} {
         return [list 1 "iverilog failed: $message"]
     }
+    set start [clock milliseconds]
     set code [catch {exec timeout $time_limit vvp -n $image 2>@1} output]
     if {$code} {
         set code [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : 1}]
@@ -154,17 +156,23 @@ proc run_reset_test {name rtl} {
     set channel [open [file join $dir chop_ctrl_reset_tb.log] w]
     puts $channel $output
     close $channel
+    puts "$name: exit $code after [expr {[clock milliseconds] - $start}] ms,\
+        summary '[summary $output]', [unknown_samples $output] unknown samples"
     return [list $code $output]
 }
 
-# Copy the product RTL into the work folder and apply one planted fault
-proc patched_rtl {name patch} {
+# Copy one product file into the work folder and apply one planted fault
+proc patched_copy {name file patch} {
     global root work
     set dir [file join $work $name]
-    file mkdir [file join $dir rtl]
-    file copy -force [file join $root rtl chop_ctrl.sv] [file join $dir rtl chop_ctrl.sv]
+    file mkdir [file dirname [file join $dir $file]]
+    file copy -force [file join $root $file] [file join $dir $file]
     exec patch -p1 --quiet -d $dir -i [file join $root tests faults $patch]
-    file join $dir rtl chop_ctrl.sv
+    file join $dir $file
+}
+
+proc patched_rtl {name patch} {
+    patched_copy $name rtl/chop_ctrl.sv $patch
 }
 
 proc summary {output} {
@@ -172,6 +180,17 @@ proc summary {output} {
         return [list $passed $failed]
     }
     return {}
+}
+
+# Return the count of unknown samples that the test printed, or nothing
+proc unknown_samples {output} {
+    if {[regexp -line {^([0-9]+) unknown samples$} $output - count]} { return $count }
+    return ""
+}
+
+# Return 1 if the watchdog's failing line is followed by the summary
+proc watchdog_ended {output} {
+    regexp {\] FAIL  watchdog: the test is still running\n[0-9]+ unknown samples\n[0-9]+ passed, [0-9]+ failed\s*$} $output
 }
 
 file delete -force $work
@@ -201,6 +220,9 @@ lassign [run_reset_test product [file join $root rtl chop_ctrl.sv]] code output
 set counts [summary $output]
 check "the reset test passes" [expr {$code == 0 && [llength $counts] == 2 && [lindex $counts 1] == 0}] \
     "exit $code, summary '$counts'"
+check "the reset test samples no unknown output" [expr {[unknown_samples $output] eq "0"}] \
+    "'[unknown_samples $output]' unknown samples"
+check "the reset test ends before its watchdog" [expr {![string match "*watchdog*" $output]}] $output
 set rows_ok [expr {![catch {reset_rows $output} rows]}]
 check "the reset test prints 8 reset rows" $rows_ok $rows
 set mismatches [expr {$rows_ok && $read_ok ? [table_mismatches $chop_table $fsel_table $rows] : "not compared"}]
@@ -219,9 +241,23 @@ puts "running the reset test on a copy with CHOP and FSEL unknown from 1 ms"
 set start [clock milliseconds]
 lassign [run_reset_test unknown [patched_rtl unknown chop_unknown_after_1ms.patch]] code output
 set counts [summary $output]
-check "an unknown output ends the reset test by itself" [expr {$code == 0 && [llength $counts] == 2}] \
+check "an unknown output ends the reset test by itself" \
+    [expr {$code == 0 && [llength $counts] == 2 && ![string match "*watchdog*" $output]}] \
     "exit $code after [expr {[clock milliseconds] - $start}] ms"
 check "an unknown output fails the reset test" [expr {[llength $counts] == 2 && [lindex $counts 1] > 0}] \
+    "summary '$counts'"
+set unknown [unknown_samples $output]
+check "the unknown output is counted in unknown samples" [expr {[string is integer -strict $unknown] && $unknown > 0}] \
+    "'$unknown' unknown samples"
+
+# Never start the clocks in a copy of the test
+puts "running a copy of the reset test whose clocks never start"
+set testbench [patched_copy no_clocks tests/chop_ctrl_reset_tb.sv reset_clocks_never_start.patch]
+lassign [run_reset_test no_clocks [file join $root rtl chop_ctrl.sv] $testbench] code output
+set counts [summary $output]
+check "a test whose clocks never start ends on the watchdog's failing line" \
+    [expr {$code == 0 && [watchdog_ended $output]}] "exit $code, output ends '[string range $output end-200 end]'"
+check "the watchdog counts a failure" [expr {[llength $counts] == 2 && [lindex $counts 1] > 0}] \
     "summary '$counts'"
 
 # Feed the table reader broken copies of its deck

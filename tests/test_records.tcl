@@ -45,7 +45,7 @@ check "parameters without the closed-loop gain fail" [catch {model_records::gain
 check "parameters without the mode's filter gain fail" [catch {model_records::gain [dict remove $parameters FILTER_GAIN_1] 1}] ""
 check "a negative gain fails" [catch {model_records::gain [dict replace $parameters check_closed_gain -9.8] 0}] ""
 
-puts "testing the held-phase check"
+puts "testing the held-phase check of the model run in Icarus"
 check "a model within 1 uV of the block run passes" [expr {![catch {model_fit::check_held model 1 -2.9005e-3 -2.9e-3 3.1e-3}]}] ""
 check "a model 10 uV off fails" [catch {model_fit::check_held model 1 -2.91e-3 -2.9e-3 3.1e-3}] ""
 check "swapped phases fail with CHOP high" [catch {model_fit::check_held model 1 3.1e-3 -2.9e-3 3.1e-3}] ""

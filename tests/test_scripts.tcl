@@ -136,15 +136,11 @@ check "the third poles read 3 kHz and 5 kHz" [expr {[near [figure $output FILTER
 check "the feedthrough reads -0.005 above 40 kHz" [expr {[near [figure $output FEED_0] -0.005 0.0002] && [near [figure $output FEED_HZ_0] 40e3 2e3]}] $output
 check "the pair's sign with CHOP high reads negative" [expr {[figure $output PAIR_SIGN] == -1}] $output
 check "the held phases split into 15.0 uV at the pair and 5 uV after" [expr {[near [figure $output VOS_PAIR] 15.015e-6 0.1e-6] && [near [figure $output VOS_OUT] 5e-6 0.1e-6]}] $output
-check "the fitted model holds +0.2 mV with CHOP low and -0.1 mV with CHOP high" \
-    [expr {[near [figure $output check_model_aout_mv_0] 0.2 1e-4] && [near [figure $output check_model_aout_mv_1] -0.1 1e-4]}] $output
 foreach {name sign offset} {pair_offset -1 300.3e-6 pair_offset_plus 1 -300.3e-6} {
     lassign [run model_fit.tcl [list [file join $models $name]]] code output
     check "$name: +3.1 and -2.9 mV held with a pair sign of $sign give [format %+.1f [expr {$offset * 1e6}]] uV at the pair" \
         [expr {$code == 0 && [figure $output PAIR_SIGN] == $sign && [near [figure $output VOS_PAIR] $offset 0.1e-6]
                && [near [figure $output VOS_OUT] 10.01e-6 0.05e-6]}] $output
-    check "$name: the fitted model holds +3.1 mV with CHOP low and -2.9 mV with CHOP high" \
-        [expr {[near [figure $output check_model_aout_mv_0] 3.1 1e-4] && [near [figure $output check_model_aout_mv_1] -2.9 1e-4]}] $output
 }
 foreach {name what} {same_sign "a pair transfer that keeps its sign" stuck "a chop phase that did not change"
                      inverted "an inverting filter" garbled "a garbled block log" missing "a missing folder"} {

@@ -192,18 +192,37 @@ chop_drv's latch loop (see Design). The solver also needs `rshunt` of
 1 TOhm, because the filter's tails of tens of nA leave nodes it cannot
 steer, and a starting guess (`benches/start_guess.inc`) with the signal
 nodes at VDD/2, the phase latches in the held phase and the bias generator
-at its powered point. Each chopping bench checks that REF sits within 10 mV
-of VDD/2 and AOUT - REF and FOUT - REF within 5 mV of their intended values
-at t = 0, and that FOUT - REF drifts by less than 0.1 mV across its window
-once a tone, its harmonics and the chop ripple are fitted out; it prints no
-figure otherwise. The supply, ripple and offset benches also require the
-chop phase line to toggle twice in every chop period of the window, and the
-tone and ripple benches measure their own test source across its terminals:
-ripple prints no figure unless the source's window mean is 1 mV within 1 %,
-and tone divides the 100 Hz amplitude at FOUT by ten times the source's own
-measured amplitude. Every figure is read on the simulator's own points, with
-the window start interpolated between them, so no spike is lost to a
-resampling grid.
+at its powered point. Each chopping bench prints no figure unless all of
+the following hold:
+
+- REF sits within 10 mV of VDD/2 at t = 0, and AOUT - REF and FOUT - REF
+  within 5 mV of their intended values (50 mV in the offset bench, whose
+  held phase puts each sample's own offset on them ten times over).
+- FOUT - REF drifts by less than 0.1 mV across the window once a tone, its
+  harmonics and the chop ripple are fitted out (AOUT - REF in the offset
+  bench).
+- Every edge of the input and output chopper phases in the window lies
+  10 +- 50 ns after its clock edge, every clock edge has its phase edge, and
+  no clock edge was stepped over by the solver.
+- The filter's bias line ilpf lies between 0.2 and 0.9 V at t = 0 and at
+  the end of the run, and where FOUT is read, the mean of FOUT - REF over
+  the window lies within 5 mV of the mean of AOUT - REF.
+- In the supply, ripple and offset benches the phase line makes two edges a
+  chop period, with one more or fewer allowed in the window for a boundary
+  that splits an edge.
+- In the tone and ripple benches the test source, measured across its own
+  terminals, is there: ripple needs its window mean at 1 mV within 1 %, and
+  tone divides the 100 Hz amplitude at FOUT by ten times the source's own
+  amplitude. The tone leak read over each of its two 100 Hz periods must
+  agree with the next within 10 % or 0.001 percentage points.
+
+Every figure is read on the simulator's own points, with the window start
+interpolated between them, so no spike is lost to a resampling grid.
+
+The chop clocks are written out edge by edge as PWL sources
+(`benches/clocks.inc`, written by `scripts/clocks.tcl`), because ngspice
+steps over the end of a PULSE source's rise in some periods, and CHOP then
+changes a microsecond late there.
 
 The gain bench starts the filter on its 100 Hz orbit: its operating point
 holds FOUT and the biquad's first integrator where the steady response has
@@ -255,15 +274,23 @@ FSEL names it, that FSEL changes on a rising edge of its clock, that no CHOP
 pulse is shorter than half a 10 kHz period, that FOUT returns to its steady
 100 Hz amplitude after a MODE change each way with both clocks running, and
 that chopping resumes once RSTN is pulsed after the old clock has stopped.
+Since CHOP cancels out of the model's
+signal path" to the end of that paragraph ("runs under `timeout`.") with:
+
 Since CHOP cancels out of the model's signal path when both choppers share
 its sign, the bench also puts 1 mV DC on the model's pair test source and
 requires FOUT's mean over a whole 100 Hz period to stay within 0.1 mV of the
 period before (a CHOP that stops moves it by about 10 mV), and checks FSEL by
-the gain of a 600 Hz tone, where the modes differ about threefold. The
-Icarus reset test in `tests/chop_ctrl_reset_tb.sv` samples the outputs every
-1 us and fails at once on an unknown one, bounds every edge wait in clock
-cycles, has a watchdog that ends the run with a failing summary, and runs
-under `timeout`.
+the gain of a 600 Hz tone, where the modes differ about threefold. The bench
+prints its failed checks as logic.failures and the failed pair-source checks
+on their own as logic.pair_failures, and a copy whose CHOP stops must fail the
+logic_pair_failures row. The Icarus reset test in
+`tests/chop_ctrl_reset_tb.sv` samples the outputs every 1 us and fails at
+once on an unknown one, bounds every edge wait in clock cycles, has a
+watchdog that ends the run with a failing summary, and runs under `timeout`.
+`tests/test_chop_ctrl.tcl` requires a copy with CHOP and FSEL unknown from
+1 ms to count unknown samples, and a copy of the test whose clocks never
+start to end on the watchdog's failing line.
 
 `scripts/flow.tcl` runs the PDK's stock OpenROAD flow on chop_ctrl with the
 sg13g2 standard cells (`flow/config.mk`, `flow/chop_ctrl.sdc`) into
