@@ -1,9 +1,5 @@
 * Chopping testbench fixture
 
-* solve the transients with KLU
-* KLU breaks .noise, so the held-phase fixture keeps the default solver.
-.options klu
-
 * sequence parameters, whose defaults run no sequence
 * A bench that runs a sequence sets them after its include, because the last
 * .param of a name wins.

@@ -324,6 +324,26 @@ Tone leak read too early in EMG
 
 With a 1 ms wait in EMG the tone run at tt read a leak of 0.301 %, and the
 same run read 0.321 % over a window from 1.5 ms and 0.373 % from 2 ms, where
-the drift check passed in every case (-0.019 mV). The 100 Hz content of FOUT
-still moves at the 10 uV level in the first 2 ms, below what the drift check
-sees. The tone bench keeps its 2 ms wait in both modes.
+the drift check passed in every case (-0.019 mV). The bench was given a
+longer wait in EMG, which was no fix: the cause was the clock, as the next
+entry shows. With the clocks written out edge by edge, the leak reads
+0.0040 % at tt in EMG from every window start between 2 and 22 ms, and the
+tone bench waits 2 ms in both modes.
+
+Chop edges lost by a PULSE clock
+--------------------------------
+
+The fixture's clocks were ngspice PULSE sources. ngspice steps over the end
+of a PULSE source's rise in some periods (53 of 309 rising edges of the
+10 kHz clock in a 32 ms run of the whole circuit, the same edges in every
+run whatever the solver or xtrtol), and CHOP then changed about 1 us late in
+that period. With 1 mV at the pair, AOUT carries a 10 mV chop square wave,
+and each late edge moved its period mean by up to 200 uV, which the EMG
+filter passes. The EMG tone leak read 0.36 to 0.39 % and the EMG ripple
+0.20 to 0.40 mVpp, most of it from the late edges. The 4 kHz clock lost no
+edge in 32 ms, so ECG was barely touched. The clocks are now PWL sources
+written out edge by edge by ``scripts/clocks.tcl`` into
+``benches/clocks.inc``, and every chopping bench checks each chopper phase
+edge in its window against its clock edge and prints no figure where one is
+more than 50 ns off. An XSPICE oscillator into a dac_bridge was no cure: it
+put every CHOP edge 0.66 to 1.01 us late.

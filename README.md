@@ -229,9 +229,9 @@ holds FOUT and the biquad's first integrator where the steady response has
 them at t = 0, from the biquad's natural frequency at the corner, and the
 ripple bench holds both at REF, where chopping will keep them. The drift
 check is the guard: a wrong start only rings longer and prints no figure.
-The transients run at `xtrtol = 20` with the KLU solver
-(`benches/fixture.inc`); KLU breaks .noise, so the held-phase benches keep
-the default solver.
+The transients run at `xtrtol = 20` with ngspice's default solver. KLU
+saved only 5 to 7 % of a run's time and stopped on "timestep too small" in
+more of the electrode-step runs than the default solver (doc/runs.rst).
 
 The loop bench breaks the loop at AOUT, between out_ab and fb_net, where
 every feedback path leaves, and `scripts/loop_margin.tcl` forms the loop gain
