@@ -59,13 +59,24 @@ save v(op4_ci1) v(op4_ci1b) v(op4_ci2) v(op4_ci2b) v(op4_co1) v(op4_co2) v(op4_f
 * run the clocks, ECG then EMG
 * Icarus can run only once in an ngspice process, so no other analysis follows and the
 * operating point checked below is the one that starts this transient.
+* A plain Newton iteration is tried before gmin and source stepping, and the
+* transient operating point is turned off (step 0), so a lost operating point stops
+* the run and no held phase is read from 10 us of transient. ngspice's default
+* (optran 1 1 1 100n 10u 0) skips the plain iteration and loses ff_hot.
+optran 0 1 1 0 10u 0
 echo "blk_clk: transient with running clocks"
 tran 20n 1700u
+if $sim_status ne 0
+  echo "blk_clk: no operating point or transient, no figures"
+  quit 1
+end
 let vdd_level = v(vdd)[0]
 let half = vdd_level / 2
 
 * measure the chop frequency in each mode
 * Times are taken as differences, because meas stores an absolute time to 7 digits only.
+* A failed meas keeps its old value, so each one starts from a value it cannot return.
+let missing_current = 1
 let period = -1
 meas tran period trig v(ci1) val=$&half rise=1 td=200u targ v(ci1) val=$&half rise=3 td=200u
 if period gt 0
@@ -73,15 +84,19 @@ if period gt 0
   echo "fchop_hz = $&fchop"
   let t_first = -1
   meas tran t_first when v(ci1)=$&half rise=1 from=200u
-  let t_last = t_first + period
-  let i_vdd = 0
-  let i_vddd = 0
-  meas tran i_vdd avg i(vvdd) from=$&t_first to=$&t_last
-  meas tran i_vddd avg i(vvddd) from=$&t_first to=$&t_last
-  let idd = -1e6 * i_vdd
-  let iddd = -1e6 * i_vddd
-  echo "idd_ua = $&idd"
-  echo "iddd_ua = $&iddd"
+  if t_first gt 0
+    let t_last = t_first + period
+    let i_vdd = missing_current
+    let i_vddd = missing_current
+    meas tran i_vdd avg i(vvdd) from=$&t_first to=$&t_last
+    meas tran i_vddd avg i(vvddd) from=$&t_first to=$&t_last
+    if i_vdd lt missing_current & i_vddd lt missing_current
+      let idd = -1e6 * i_vdd
+      let iddd = -1e6 * i_vddd
+      echo "idd_ua = $&idd"
+      echo "iddd_ua = $&iddd"
+    end
+  end
 end
 let period = -1
 meas tran period trig v(ci1) val=$&half rise=1 td=1350u targ v(ci1) val=$&half rise=3 td=1350u
@@ -102,10 +117,12 @@ let missing = 1
 let gap_worst = 1
 let skew_worst = 0
 let edges = 0
+let expected = 0
 let window = 0
 while window lt 2
   let start = 200u + window * 1150u
   let count = 2 + window
+  let expected = expected + count
   let k = 1
   while k le count
     let into1_ci1 = missing
@@ -148,8 +165,9 @@ while window lt 2
   end
   let window = window + 1
 end
-echo "blk_clk: $&edges chop periods checked for overlap and skew"
-if edges gt 0
+* print the gap and skew only when every period of both windows was timed
+echo "blk_clk: $&edges of $&expected chop periods checked for overlap and skew"
+if edges eq expected
   let nonoverlap = 1e9 * gap_worst
   let skew = 1e9 * skew_worst
   echo "nonoverlap_ns = $&nonoverlap"

@@ -957,3 +957,248 @@ The whole CI run took 187 CPU-minutes and 1657 s before, and 124 CPU-minutes
 (7,421 s of user and system time of ``.ci/run``) and 1271 s after. The EMG
 gain and tone runs still miss the 3 minutes that a transient is allowed, and
 the run misses the 80 CPU-minutes of ``ci_budget``; both stay open.
+
+Chop clocks written out edge by edge
+------------------------------------
+
+The fixture's clocks are PWL sources written out edge by edge by
+``scripts/clocks.tcl`` into ``benches/clocks.inc``, with 10 ns edges, the
+bench's duty and its clock stop, for 50 ms. Every chopping bench checks
+each edge of the input and output chopper phases (ci1 and co1) in its window
+against its clock edge. With these clocks every phase edge lay 6.7 to
+13.0 ns after its clock edge at tt in EMG (ripple, gain and tone runs below).
+
+``make run-pulse-clock`` copies the last commit, applies
+``tests/faults/pulse_clock.patch`` (the PULSE clocks of before) and runs the
+gain, tone and ripple benches at tt in EMG. Each printed no figure: the
+solver stepped over the 10 kHz clock's rise at 17 of 180 clock edges in the
+gain window, 41 of 400 in the tone window and 5 of 40 in the ripple window,
+and each of those clock edges had its phase edge about 0.5 us after the
+clock's interpolated crossing (worst 511 ns), where every other phase edge
+lay within 13 ns. These runs used the KLU solver, which the fixture had then.
+
+``make run-tone-windows`` runs the tone bench for 42 ms at tt and ss_cold
+in EMG and reads the leak over two 100 Hz periods from every window start
+between 2 and 22 ms. The readings below come from runs of the tone bench of
+commit 7efcb18 (KLU, the clocks written out), whose figure and window are
+those of the committed bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window start (ms)
+     - tt, EMG (%)
+     - ss_cold, EMG (%)
+   * - 2
+     - 0.004024
+     - 0.004761
+   * - 6
+     - 0.004024
+     - 0.004750
+   * - 10
+     - 0.004033
+     - 0.004738
+   * - 14
+     - 0.004033
+     - 0.004750
+   * - 18
+     - 0.004035
+     - 0.004748
+   * - 22
+     - 0.004037
+     - 0.004750
+
+Over the eleven starts (2 to 22 ms in steps of 2 ms) the leak moved between
+0.004024 and 0.004037 % at tt and between 0.004738 and 0.004761 % at ss_cold,
+less than 0.5 % of its value. With the PULSE clocks, the design review's
+32 ms run at tt in EMG read 0.21 to 0.48 % over one-period windows. The tone bench reads
+two periods from 2 ms in both modes and prints no figure unless the leak
+over each agrees with the next within 10 % or 0.001 percentage points.
+
+Filter alive in every chopping bench
+------------------------------------
+
+Every chopping bench checks the filter's bias line ilpf (0.2 to 0.9 V) and
+the Vsg of the mirrors of the filter's first two OTAs (0.8 to 2.2 V), which
+carry their tail currents, at t = 0 and at the end of the run, and, where
+FOUT is read, that FOUT - REF's mean over the window lies within 5 mV of
+AOUT - REF's. At tt in EMG ilpf sat at 0.489 V and each mirror's Vsg at
+1.31 V.
+
+``make run-dead-filter`` copies the last commit, applies
+``tests/faults/dead_filter.patch`` (the filter OTAs take their tail bias
+from vss, while ilpf stays biased) and runs the gain, tone and ripple
+benches at tt in both modes. Each printed no figure. The checks that failed
+first were the older ones: FOUT's start in tone (7.3 to 7.9 mV off) and
+FOUT's drift in gain (2.5 to 3.1 mV) and ripple (0.38 mV), because the dead
+OTAs let FOUT wander. Read again with only the new checks, every one of the
+six runs failed on OTA1's Vsg (0.52 to 0.53 V at t = 0), and the gain runs
+also on the follow check (FOUT's mean 19.9 mV from AOUT's in ECG, where the
+orbit start holds FOUT). The ripple runs kept FOUT's mean on AOUT's, because
+the ripple bench holds FOUT at REF, where AOUT's mean also sits, so only the
+bias check sees a dead filter there. A first patch that cut ilpf at bias_gen
+left a node with no DC path, and the operating point failed in every run
+(REF 0.85 V off VDD/2), so it showed nothing of the new checks and was
+replaced. These runs used the KLU solver, which the fixture had then.
+
+Clocking path in reset
+----------------------
+
+While RSTN is low, chop_drv's non-overlap loop is opened and the phase lines
+follow CHOP directly, so every operating point holds one chopper phase. The
+clocking bench ``blk_clk`` checks that state on four copies of the clocking
+path behind the wrapper's reset table for chop_ctrl, one for each phase in
+each mode, and on the copy wired to chop_ctrl's RTL in Icarus. Note that
+d_cosim holds the RTL's outputs at 0 through the operating point, so the
+reset table sets that copy's state as well. Each held-phase figure is 1 when
+every phase line and FSEL lies within 10 % of its rail, and 0 when one does
+not. The bench then runs the clocks in ECG and EMG and times the gap between
+one phase turning off and the other turning on over five chop periods, with
+1 pF on each input-chopper line and 0.5 pF on each output-chopper line.
+
+The gap is set in chop_drv, mostly by the two long-L inverters (L = 6 um)
+that report the end of each phase, and is designed as about 9 ns. lvl_up
+only delays CHOP. The nonoverlap row holds the gap to at least 6.3 ns, the
+design's 9 ns less 30 %.
+
+These figures come from ``signoff sim signoff/chopamp.toml blk_clk --corner
+tt,ss_cold,ff_hot`` on the schematic (the bench holds no extracted cell):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - reset_phase1_ecg
+     - blk_clk.op_phase1_ok
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - reset_phase2_ecg
+     - blk_clk.op_phase2_ok
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - reset_phase1_emg
+     - blk_clk.op_phase1_mode1_ok
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - reset_phase2_emg
+     - blk_clk.op_phase2_mode1_ok
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - reset_phase_rtl
+     - blk_clk.op_cosim_phase1_ok
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - nonoverlap
+     - blk_clk.nonoverlap_ns
+     - at least 6.3 ns
+     - 9.18
+     - 9.68
+     - 9.03
+
+The skew between the lines of one phase was 0.28, 0.26 and 0.30 ns.
+
+ngspice's default operating-point sequence (``optran 1 1 1 100n 10u 0``)
+skips the plain Newton iteration. At ff_hot, gmin stepping, source stepping
+and the transient operating point then all failed, and the bench printed no
+figure. The bench now tries a plain Newton iteration first and turns the
+transient operating point off (``optran 0 1 1 0 10u 0``). The operating point
+then converges in gmin stepping at every corner, and a lost operating point
+stops the run, so no held phase is read from a transient start.
+
+Every measure of the bench starts from a value that it cannot return, and the
+gap is printed only when all five periods were timed. The measures are listed
+in the bench's ``may_fail``, so a missing edge leaves the held-phase figures
+standing. On a copy of chop_drv with the change of
+``tests/faults/chop_drv_phase2_held.patch`` (the pull-down of ci2b with its
+source on VDD, which ``make run-held-phase`` applies), the bench at tt
+printed ``op_phase2_ok = 0`` and ``op_phase2_mode1_ok = 0``, the phase 1
+figures at 1 and no gap, because ci2b never fell through VDD/2.
+reset_phase2_ecg and reset_phase2_emg failed and nonoverlap read no value.
+
+Cost of a chop edge
+-------------------
+
+Every chop edge of a chopping transient costs about 200 accepted time points,
+and the clocking path makes nearly all of them. Three runs were compared over
+the EMG ripple window at tt (4 ms, ``tran 5u 4m 0 10u``, with the KLU
+solver that the fixture then had and the clocks written out edge by edge in
+``benches/clocks.inc``):
+
+- the whole circuit, ``signoff sim signoff/chopamp.toml ripple --corner tt
+  --at mode=1`` (the five first-stage leaves extracted, the rest schematic);
+- the clocking path alone, ``make run-edge-cost`` (``benches/edge_cost.sp``
+  in ``runs/recorded.toml``), loaded by the extracted chop_in and chop_out with
+  their channels on quiet nodes and by the wire loads of ``wires_chopamp``;
+- the whole circuit with the clocking path replaced by ideal phase sources
+  that follow chop_ctrl's output, from a copy of the ripple deck.
+
+The counts and times come from ``rusage all`` after the transient. For the
+whole circuit they come from a copy of the ripple deck with that line added,
+which accepted the same 18,701 points. Edge counts are taken over the 60
+edges of ci1 from 1 to 4 ms. An edge's points lie from 1 us before the phase
+line crosses VDD/2 to 4 us after it, and the medians are given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Accepted points
+     - Rejected points
+     - Iterations
+     - Analysis time (s)
+     - Points at a rising, falling edge
+     - Points between edges
+   * - whole circuit
+     - 18,701
+     - 6,806
+     - 94,465
+     - 124.5
+     - 208, 230
+     - 8
+   * - clocking path alone
+     - 18,081
+     - 6,921
+     - 93,348
+     - 37.1
+     - 204, 223
+     - 5
+   * - whole circuit, ideal phases
+     - 8,489
+     - 2,333
+     - 35,250
+     - 33.9
+     - 93, 89
+     - 8
+
+Between edges, an edge of the unused 4 kHz clock adds up to about 17 points.
+In the clocking path alone, 93 % of an edge's points lie within 20 ns of the
+phase crossing. Of the 198 points from 5 ns before a rising clock edge to
+200 ns after it, about 64 fall before phase 2 is off (chop_ctrl's output, the kit buffer,
+lvl_up and chop_drv's gates), 43 in the long-L inverters before phase 1 turns
+on, 29 while it turns on, 38 in the other long-L chain once the edge is
+complete and 24 in the rest. A falling edge takes about 17 more in lvl_up's
+latch.
+
+The analog circuit adds only 4 to 7 points to an edge, so the clocking path
+sets the time step at each edge. With ideal phases the same window needs
+45 % of the points and 27 % of the time, because each point also costs less
+without the clocking path's devices. This bounds what a leaner chop_drv and
+lvl_up, with fewer stages in the non-overlap chain, can gain: at most about
+half of a chopping transient's points, and somewhat more of its time. Note
+that the ideal phases switch faster than chop_drv's lines, so this bound is
+an estimate.

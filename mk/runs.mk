@@ -13,7 +13,7 @@ RUNS_MODES   := mode=0,1
 RUNS_JOBS    ?= 3
 
 .PHONY: run-psrr run-zin run-powerup run-mode-change run-clock-stop run-reset-release run-datasheet test-valid-time run-dead-source \
-	run-dead-filter run-pulse-clock run-tone-windows
+	run-dead-filter run-pulse-clock run-tone-windows run-held-phase run-edge-cost
 
 # Each run simulates both modes at the three locked corners, at most RUNS_JOBS at once
 run-psrr: build/chop_ctrl.vvp layout
@@ -63,6 +63,14 @@ run-dead-filter:
 # Gain, tone and ripple at tt in EMG on a copy whose chop clocks are PULSE sources
 run-pulse-clock:
 	$(call patched_run,build/runs/pulse_clock,tests/faults/pulse_clock.patch,gain tone ripple,-j $(RUNS_JOBS) --corner tt --at mode=1)
+
+# Held phases of the clocking path at tt on a copy whose ci2b cannot fall
+run-held-phase:
+	$(call patched_run,build/runs/held_phase,tests/faults/chop_drv_phase2_held.patch,blk_clk,--corner tt)
+
+# Time points of the clocking path alone at tt in EMG
+run-edge-cost: build
+	$(SIGNOFF) sim runs/recorded.toml edge_cost --corner tt --at mode=1 --out build/runs/edge_cost
 
 # Tone over 42 ms at tt and ss_cold in EMG, read over two 100 Hz periods from
 # each window start between 2 and 22 ms
