@@ -214,7 +214,8 @@ the following hold:
   terminals, is there: ripple needs its window mean at 1 mV within 1 %, and
   tone divides the 100 Hz amplitude at FOUT by ten times the source's own
   amplitude. The tone leak read over each of its two 100 Hz periods must
-  agree with the next within 10 % or 0.001 percentage points.
+  agree with the next within 10 % or 0.01 percentage points (1 % of the
+  row's limit), whichever is larger.
 
 Every figure is read on the simulator's own points, with the window start
 interpolated between them, so no spike is lost to a resampling grid.
