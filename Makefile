@@ -72,6 +72,7 @@ test-scripts:
 	tclsh tests/test_waves.tcl
 	tclsh tests/test_records.tcl
 	tclsh tests/test_logic_bench.tcl
+	tclsh tests/test_recovery.tcl
 
 test-flow:
 	tclsh tests/test_flow.tcl

@@ -347,3 +347,79 @@ written out edge by edge by ``scripts/clocks.tcl`` into
 edge in its window against its clock edge and prints no figure where one is
 more than 50 ns off. An XSPICE oscillator into a dac_bridge was no cure: it
 put every CHOP edge 0.66 to 1.01 us late.
+
+Electrode step: the first stage leaves its folded cascode
+---------------------------------------------------------
+
+The step bench (``benches/step.sp``) steps the electrode between body and
+INP by 300 mV at 0.2 ms and removes the step in 1 us at 1.2 ms. With the
+sign-off options (``xtrtol = 20``) and the default solver the run stops on
+"timestep too small" 0.3 us after the release at tt, with the drawn core
+extracted and with every block as a schematic alike.
+
+The cause is the first stage's current budget. Each folding sink
+(``fc_sink``) carries 25 uA, the tail (``fc_pair``) about 39 uA and each
+cascode about 5.3 uA (0.42 V across the 80 kOhm self-bias resistor at tt).
+When the input pair is driven fully to one side, that side's folding node
+receives 39 uA and its sink takes 25 uA, so the NMOS cascode on that side
+would have to carry current the wrong way. The node then rises to within
+30 mV of the tail, the cascode is cut off, and fc_load's mirror branch
+carries no current. The other folding node receives nothing, and since the
+mirror no longer feeds out_ab, the whole branch from that folding node
+through outn to outp collapses to the ground rail. The table gives the
+state at the last point before the stop, at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Normal (V)
+     - At the stop (V)
+   * - folding node on the driven side (f2, c1)
+     - 0.59
+     - 2.47 to 2.55 (tail at 2.50)
+   * - mirror gate and cascode gate (d1, y)
+     - 2.16, 1.74
+     - 2.73, 2.73
+   * - other folding node (f1, c2)
+     - 0.59
+     - 0.13
+   * - out_ab gates (outp, outn)
+     - 2.30, 0.92
+     - 0.13, 0.13
+
+Every stop seen on this bench lies where these nodes leave or return to
+that state. At the release the pair begins to steer back, and y, d1 and
+both folding nodes must move by volts while a cascode turns on from deep
+cut-off. At the step itself, y rises by 0.31 V in 90 ns as the cascode turns
+off, and one variant of the REF buffer stopped there. Slewing back after the
+release drives the other folding node to the tail in turn. ngspice names
+REF in these stops only because REF comes first in the node order.
+
+The REF buffer is not the cause on its own. REF moves while the first stage
+is overloaded (17 mV at ss_cold, from the 20 uA that fb_net drives into it
+with AOUT at the rail), and an ideal 100 Ohm source in its place carried the
+deck past the stop at tt as committed and at ss_cold with the out_ab clamp
+described below. A stronger REF buffer does not: twice its output
+current stopped at ss_cold and three times its current stopped at the step
+itself at tt. Removing the overload of the folded cascode removed the stop at
+every corner with the REF buffer as committed. Schematic copies of the first stage ran the step bench
+through at tt, ss_cold and ff_hot in three forms: sinks twice as wide, a
+tail half as wide, and a PMOS clamp (2 um by 1 um, gate and drain on VSS)
+from each folding node. None of them is a design. The first two move the
+operating point (AOUT - REF starts 0.67 V off at tt with the wider sinks),
+and the clamp leaks in normal operation and raises the input noise at tt in
+ECG from 35.93 to 39.16 nV/rtHz (schematic), near the 40 nV/rtHz row. A
+clamp on a folding node has only about 0.2 V between the node's normal level
+and the point where its cascode cuts off, which is too little for a
+subthreshold clamp.
+
+The first stage therefore needs a budget in which each folding sink carries
+more than the whole tail at every corner (each cascode current above half
+the tail), or another way to keep both cascodes conducting in overload.
+The drawn core must then be redrawn and extracted again. A clamp in out_ab
+from VDD to outp (NMOS, 2 um by 1 um, gate on vbp, off by more than 1 V in
+normal operation) keeps the starved branch out of the rail. With it the
+extracted deck ran through at tt and ff_hot, but it still stopped at ss_cold
+13 us after the release, where the other folding node had risen to the tail.
+It does not cure the cause and is not in the netlist.

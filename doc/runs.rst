@@ -263,6 +263,12 @@ drift as the CI benches do, and prints no figure otherwise. The runs shared
 8 cores with up to ten other runs, so their wall times (up to 80 minutes a
 target) say little about a run's own cost.
 
+These runs were made with the PULSE clocks and the KLU solver that the
+fixture had before the clocks were written out edge by edge, and they were
+not made again. Their benches do not check the chop edges or the filter's
+bias, so an EMG figure below may carry the late edges that the PULSE clock
+left (see "Chop clocks written out edge by edge").
+
 Supply rejection (``make run-psrr``) puts 30 mV on VDD at 100 Hz or 1 kHz and
 takes FOUT - REF's component at that frequency over whole periods once the
 filter has settled. The rejection is referred to the input, 20 log10(10 x
@@ -1211,3 +1217,110 @@ lvl_up, with fewer stages in the non-overlap chain, can gain: at most about
 half of a chopping transient's points, and somewhat more of its time. Note
 that the ideal phases switch faster than chop_drv's lines, so this bound is
 an estimate.
+
+Electrode step with the default solver
+--------------------------------------
+
+The step bench (``benches/step.sp``) steps the electrode between body and
+INP by 300 mV at 0.2 ms, holds it 1 ms, removes it in 1 us from 1.2 ms and
+runs to 2.2 ms in ECG. ``scripts/recovery.tcl`` takes the final value of
+AOUT - REF as its mean over the last two chop periods and prints the time
+from the release after which AOUT - REF, on the simulator's own points,
+stays within 1 mV of it (``step.aout_recovery_ms``). It prints no figure
+unless the run reaches its end and the step reached AOUT, and none if AOUT
+leaves the band within the last chop period. Every run below uses the
+sign-off options of ``signoff/chopamp.toml`` (reltol = 1e-4, xtrtol = 20)
+and the default solver, and the committed netlists unless the row says
+otherwise. You can repeat the first row with ``make run-step`` (``runs/recorded.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - ss_cold
+     - ff_hot
+   * - committed, drawn core extracted
+     - stopped at 1.2003 ms
+     - 0.0711 ms
+     - stopped at 1.2002 ms
+   * - committed, every block a schematic
+     - stopped at 1.2008 ms
+     - not run
+     - not run
+   * - out_ab with an NMOS clamp from VDD to outp (2 um by 1 um, gate on vbp), extracted core
+     - 0.0699 ms
+     - stopped at 1.2133 ms
+     - ran through, no figure
+   * - the same, REF buffer output stage at three times its current and nulling rhigh at 2 um by 16 um
+     - stopped at 0.2001 ms
+     - 0.0531 ms
+     - ran through, no figure
+   * - PMOS clamp from each folding node to VSS (2 um by 1 um) in a schematic fc_sink
+     - 0.0696 ms
+     - 0.0639 ms
+     - ran through, no figure
+
+No ff_hot run prints a figure. AOUT carries the residual chop square wave of
+the first stage, and at ff_hot it spans -0.87 to +1.29 mV over the last
+0.5 ms of the run with the out_ab clamp, against -0.37 to +0.65 mV at tt.
+No point lies 1 mV from the final value at tt or ss_cold once AOUT has
+settled, but at ff_hot AOUT leaves the band at every chop edge, so a 1 mV
+band on the raw waveform cannot be met there while the ripple exceeds 2 mVpp.
+
+Schematic copies of the first stage with the sinks twice as wide, or with
+the tail half as wide, also ran through at all three corners, but both
+moved the operating point (AOUT - REF 0.67 V at t = 0 at tt with the wider
+sinks, and 90 mV at ff_hot with the narrower tail), so they printed no
+figure. The folding-node clamp raised the input noise at tt in ECG from
+35.93 to 39.16 nV/rtHz (both from every block as a schematic).
+
+The stops are not tied to the node order or to a tolerance alone. A 1 POhm
+resistor from outp to ground, which only renumbers the nodes, left the
+ss_cold stop of the out_ab clamp at 1.2133 ms. With ``xtrtol = 7`` the same
+deck ran to 1.26 ms, where that run ended. The REF buffer's output stage at twice its current,
+with the out_ab clamp, stopped at ss_cold at 1.2155 ms, and an ideal 100 Ohm
+source in place of the REF buffer, with the out_ab clamp, ran to 1.26 ms.
+
+Electrode step with each solver
+-------------------------------
+
+Before the fixture left KLU, the step deck (held 1 ms, as above) was run
+with KLU and with the default solver on the committed netlists, drawn core
+extracted: at tt both stopped at 1.2003 ms, at ss_cold KLU stopped at
+1.2187 ms and the default solver read 0.0354 ms, and at ff_hot KLU read
+0.0170 ms and the default solver stopped at 1.2002 ms. These figures were
+read on one-chop-period means, before ``scripts/recovery.tcl`` moved to the
+simulator's own points.
+
+Over twelve pairs of runs of the same deck (the committed buffer and seven
+variants at tt, with the output stage at two, three and four times its
+current and the nulling rhigh at 2 x 8, 1 x 16 and 2 x 16 um, and the two
+rows above at ss_cold and ff_hot), KLU ran through 2 and the default solver
+6. No variant ran through every corner with both solvers, so the committed
+buffer is unchanged. A stop depends on small changes that do not touch the
+circuit: a 1 POhm resistor from body, or from the first stage's outn, to
+ground (which only renumbers the nodes) carried the committed deck at tt
+past the release (to 1.21 ms, where those runs ended) with KLU, and one on
+the REF buffer's n1 and cz did not. With a 100 Ohm ideal source in place of
+the REF buffer the deck ran through with KLU at tt with either node order.
+
+Run time on one thread each, the two runs of a row side by side on the same
+host:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - KLU (s)
+     - Default solver (s)
+   * - step at tt, variant above (ngspice alone, full run)
+     - 39.4
+     - 41.3
+   * - ripple at tt in EMG, committed buffer (``signoff sim signoff/chopamp.toml ripple --corner tt --at mode=1``, whole command)
+     - 130.5
+     - 140.4
+
+Both ripple runs read 0.0979 mVpp. KLU saved 5 to 7 % of the time and ran
+through fewer step runs, so ``.options klu`` left ``benches/fixture.inc``,
+and every chopping transient now runs on the default solver.

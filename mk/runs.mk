@@ -13,7 +13,7 @@ RUNS_MODES   := mode=0,1
 RUNS_JOBS    ?= 3
 
 .PHONY: run-psrr run-zin run-powerup run-mode-change run-clock-stop run-reset-release run-datasheet test-valid-time run-dead-source \
-	run-dead-filter run-pulse-clock run-tone-windows run-held-phase run-edge-cost
+	run-dead-filter run-pulse-clock run-tone-windows run-held-phase run-edge-cost run-step
 
 # Each run simulates both modes at the three locked corners, at most RUNS_JOBS at once
 run-psrr: build/chop_ctrl.vvp layout
@@ -63,6 +63,10 @@ run-dead-filter:
 # Gain, tone and ripple at tt in EMG on a copy whose chop clocks are PULSE sources
 run-pulse-clock:
 	$(call patched_run,build/runs/pulse_clock,tests/faults/pulse_clock.patch,gain tone ripple,-j $(RUNS_JOBS) --corner tt --at mode=1)
+
+# Electrode step in ECG at the three locked corners
+run-step: build
+	$(SIGNOFF) sim runs/recorded.toml step -j $(RUNS_JOBS) --corner $(RUNS_CORNERS) --at mode=0 --out build/runs/step
 
 # Held phases of the clocking path at tt on a copy whose ci2b cannot fall
 run-held-phase:
