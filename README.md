@@ -83,6 +83,8 @@ off.
 | `make run-datasheet` | the supply rejection, input impedance, power-up, MODE change, stopped clock and reset release runs of `runs/datasheet.toml` at the three corners (`doc/runs.rst`) |
 | `make run-crossings`, `make run-input-range`, `make run-offset-duty`, `make run-electrode`, `make run-duty` | runs recorded outside CI in `doc/runs.rst` |
 | `make run-dead-source` | the tone and ripple benches at tt on a copy whose test source is dead, which must print no figure (`doc/runs.rst`) |
+| `make run-dead-filter`, `make run-pulse-clock`, `make run-held-phase` | gain, tone and ripple on a copy whose filter OTAs have no tail current, the same in EMG on a copy with PULSE clocks, and the clocking bench on a copy whose ci2b cannot fall, each of which must print no figure or fail its rows (`doc/runs.rst`) |
+| `make run-tone-windows`, `make run-edge-cost`, `make run-step` | the tone leak over windows from 2 to 22 ms, the time points of each chop edge, and the electrode step at the three corners (`runs/recorded.toml`, `doc/runs.rst`) |
 | `make merged` | the drawn leaves extracted and their parallel fingers merged into kit devices, for the recorded comparison in `doc/runs.rst`; sign-off keeps the finger-by-finger extraction |
 | `make layout-png` | redraws `doc/img/core.png` from the drawn core |
 
