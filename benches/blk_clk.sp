@@ -29,32 +29,8 @@ cfsel fsel 0 0.1p
 xctrl clk4k clk10k mode rstn chop_sel fsel_sel vddd 0 chop_ctrl
 xdut vdd 0 vddd rstn chop_sel fsel_sel ci1 ci1b ci2 ci2b co1 co2 fsel clocking
 
-* hold copies in reset for the operating point, on their own supplies
-vvdd_hold vdd_hold 0 {vdd}
-vvddd_hold vddd_hold 0 {vddd}
-vlevel_high level_high_src 0 {vddd}
-vlevel_low level_low_src 0 0
-rlevel_high level_high_src level_high 1k
-rlevel_low level_low_src level_low 1k
-xctrl1 level_high level_low level_low level_low op1_chop op1_fsel_sel vddd_hold 0 chop_ctrl rtl=0
-xop1 vdd_hold 0 vddd_hold level_low op1_chop op1_fsel_sel op1_ci1 op1_ci1b op1_ci2 op1_ci2b op1_co1 op1_co2 op1_fsel
-+ clocking
-xctrl2 level_low level_high level_low level_low op2_chop op2_fsel_sel vddd_hold 0 chop_ctrl rtl=0
-xop2 vdd_hold 0 vddd_hold level_low op2_chop op2_fsel_sel op2_ci1 op2_ci1b op2_ci2 op2_ci2b op2_co1 op2_co2 op2_fsel
-+ clocking
-xctrl3 level_low level_high level_high level_low op3_chop op3_fsel_sel vddd_hold 0 chop_ctrl rtl=0
-xop3 vdd_hold 0 vddd_hold level_low op3_chop op3_fsel_sel op3_ci1 op3_ci1b op3_ci2 op3_ci2b op3_co1 op3_co2 op3_fsel
-+ clocking
-xctrl4 level_high level_low level_high level_low op4_chop op4_fsel_sel vddd_hold 0 chop_ctrl rtl=0
-xop4 vdd_hold 0 vddd_hold level_low op4_chop op4_fsel_sel op4_ci1 op4_ci1b op4_ci2 op4_ci2b op4_co1 op4_co2 op4_fsel
-+ clocking
-
 .control
 save v(vdd) v(vddd) v(ci1) v(ci1b) v(ci2) v(ci2b) v(co1) v(co2) v(fsel) i(vvdd) i(vvddd)
-save v(op1_ci1) v(op1_ci1b) v(op1_ci2) v(op1_ci2b) v(op1_co1) v(op1_co2) v(op1_fsel)
-save v(op2_ci1) v(op2_ci1b) v(op2_ci2) v(op2_ci2b) v(op2_co1) v(op2_co2) v(op2_fsel)
-save v(op3_ci1) v(op3_ci1b) v(op3_ci2) v(op3_ci2b) v(op3_co1) v(op3_co2) v(op3_fsel)
-save v(op4_ci1) v(op4_ci1b) v(op4_ci2) v(op4_ci2b) v(op4_co1) v(op4_co2) v(op4_fsel)
 
 * run the clocks, ECG then EMG
 * Icarus can run only once in an ngspice process, so no other analysis follows and the
@@ -175,29 +151,13 @@ if edges eq expected
 end
 
 * check the operating point, the first point of the transient
-echo "blk_clk: operating points with rstn low"
+echo "blk_clk: operating point with rstn low"
 let high_level = 0.9 * vdd_level
 let low_level = 0.1 * vdd_level
 let ok = v(ci1)[0] gt high_level & v(co1)[0] gt high_level & v(ci1b)[0] lt low_level
 let ok = ok & v(ci2)[0] lt low_level & v(co2)[0] lt low_level & v(ci2b)[0] gt high_level
 let ok = ok & v(fsel)[0] lt low_level
 echo "op_cosim_phase1_ok = $&ok"
-let ok = v(op1_ci1)[0] gt high_level & v(op1_co1)[0] gt high_level & v(op1_ci1b)[0] lt low_level
-let ok = ok & v(op1_ci2)[0] lt low_level & v(op1_co2)[0] lt low_level & v(op1_ci2b)[0] gt high_level
-let ok = ok & v(op1_fsel)[0] lt low_level
-echo "op_phase1_ok = $&ok"
-let ok = v(op2_ci2)[0] gt high_level & v(op2_co2)[0] gt high_level & v(op2_ci2b)[0] lt low_level
-let ok = ok & v(op2_ci1)[0] lt low_level & v(op2_co1)[0] lt low_level & v(op2_ci1b)[0] gt high_level
-let ok = ok & v(op2_fsel)[0] lt low_level
-echo "op_phase2_ok = $&ok"
-let ok = v(op3_ci1)[0] gt high_level & v(op3_co1)[0] gt high_level & v(op3_ci1b)[0] lt low_level
-let ok = ok & v(op3_ci2)[0] lt low_level & v(op3_co2)[0] lt low_level & v(op3_ci2b)[0] gt high_level
-let ok = ok & v(op3_fsel)[0] gt high_level
-echo "op_phase1_mode1_ok = $&ok"
-let ok = v(op4_ci2)[0] gt high_level & v(op4_co2)[0] gt high_level & v(op4_ci2b)[0] lt low_level
-let ok = ok & v(op4_ci1)[0] lt low_level & v(op4_co1)[0] lt low_level & v(op4_ci1b)[0] gt high_level
-let ok = ok & v(op4_fsel)[0] gt high_level
-echo "op_phase2_mode1_ok = $&ok"
 .endc
 
 .end

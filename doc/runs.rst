@@ -1061,23 +1061,26 @@ Clocking path in reset
 
 While RSTN is low, chop_drv's non-overlap loop is opened and the phase lines
 follow CHOP directly, so every operating point holds one chopper phase. The
-clocking bench ``blk_clk`` checks that state on four copies of the clocking
-path behind the wrapper's reset table for chop_ctrl, one for each phase in
-each mode, and on the copy wired to chop_ctrl's RTL in Icarus. Note that
-d_cosim holds the RTL's outputs at 0 through the operating point, so the
-reset table sets that copy's state as well. Each held-phase figure is 1 when
-every phase line and FSEL lies within 10 % of its rail, and 0 when one does
-not. The bench then runs the clocks in ECG and EMG and times the gap between
-one phase turning off and the other turning on over five chop periods, with
-1 pF on each input-chopper line and 0.5 pF on each output-chopper line.
+bench ``blk_reset`` checks that state in one operating point on four copies
+of the clocking path behind the wrapper's reset table for chop_ctrl, one for
+each phase in each mode. Each held-phase figure is 1 when every phase line
+and FSEL lies within 10 % of its rail, and 0 when one does not. The
+clocking bench ``blk_clk`` checks the same on the copy wired to chop_ctrl's
+RTL in Icarus, at the first point of its transient. Note that d_cosim holds
+the RTL's outputs at 0 through the operating point, so the reset table sets
+that copy's state as well. ``blk_clk`` then runs the clocks in ECG and EMG
+and times the gap between one phase turning off and the other turning on
+over five chop periods, with 1 pF on each input-chopper line and 0.5 pF on
+each output-chopper line.
 
 The gap is set in chop_drv, mostly by the two long-L inverters (L = 6 um)
 that report the end of each phase, and is designed as about 9 ns. lvl_up
 only delays CHOP. The nonoverlap row holds the gap to at least 6.3 ns, the
 design's 9 ns less 30 %.
 
-These figures come from ``signoff sim signoff/chopamp.toml blk_clk --corner
-tt,ss_cold,ff_hot`` on the schematic (the bench holds no extracted cell):
+These figures come from ``signoff sim signoff/chopamp.toml blk_reset blk_clk
+--corner tt,ss_cold,ff_hot`` on the schematic (the benches hold no extracted
+cell):
 
 .. list-table::
    :header-rows: 1
@@ -1089,25 +1092,25 @@ tt,ss_cold,ff_hot`` on the schematic (the bench holds no extracted cell):
      - ss_cold
      - ff_hot
    * - reset_phase1_ecg
-     - blk_clk.op_phase1_ok
+     - blk_reset.op_phase1_ok
      - at least 1
      - 1
      - 1
      - 1
    * - reset_phase2_ecg
-     - blk_clk.op_phase2_ok
+     - blk_reset.op_phase2_ok
      - at least 1
      - 1
      - 1
      - 1
    * - reset_phase1_emg
-     - blk_clk.op_phase1_mode1_ok
+     - blk_reset.op_phase1_mode1_ok
      - at least 1
      - 1
      - 1
      - 1
    * - reset_phase2_emg
-     - blk_clk.op_phase2_mode1_ok
+     - blk_reset.op_phase2_mode1_ok
      - at least 1
      - 1
      - 1
@@ -1129,11 +1132,15 @@ The skew between the lines of one phase was 0.28, 0.26 and 0.30 ns.
 
 ngspice's default operating-point sequence (``optran 1 1 1 100n 10u 0``)
 skips the plain Newton iteration. At ff_hot, gmin stepping, source stepping
-and the transient operating point then all failed, and the bench printed no
-figure. The bench now tries a plain Newton iteration first and turns the
-transient operating point off (``optran 0 1 1 0 10u 0``). The operating point
-then converges in gmin stepping at every corner, and a lost operating point
-stops the run, so no held phase is read from a transient start.
+and the transient operating point then all failed in the clocking bench
+with the four held copies, and it printed no figure. Both benches now try a
+plain Newton iteration first (``optran 0 1 1 0 10u 0``), which turns the
+transient operating point off. The operating point then converges at every
+corner, and a lost operating point stops the run, so no held phase is read
+from a transient start. The held copies first ran inside ``blk_clk``'s
+1.7 ms transient, which took 376 to 382 s a corner in the CI run of
+fdcf498; in their own operating-point bench they take about 2 s for the
+three corners, and ``blk_clk`` alone about 70 s a corner.
 
 Every measure of the bench starts from a value that it cannot return, and the
 gap is printed only when all five periods were timed. The measures are listed
@@ -1142,7 +1149,8 @@ standing. On a copy of chop_drv with the change of
 ``tests/faults/chop_drv_phase2_held.patch`` (the pull-down of ci2b with its
 source on VDD, which ``make run-held-phase`` applies), the bench at tt
 printed ``op_phase2_ok = 0`` and ``op_phase2_mode1_ok = 0``, the phase 1
-figures at 1 and no gap, because ci2b never fell through VDD/2.
+figures at 1 and no gap, because ci2b never fell through VDD/2 (the held
+copies still inside ``blk_clk`` then).
 reset_phase2_ecg and reset_phase2_emg failed and nonoverlap read no value.
 
 Cost of a chop edge

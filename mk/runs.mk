@@ -70,7 +70,7 @@ run-step: build
 
 # Held phases of the clocking path at tt on a copy whose ci2b cannot fall
 run-held-phase:
-	$(call patched_run,build/runs/held_phase,tests/faults/chop_drv_phase2_held.patch,blk_clk,--corner tt)
+	$(call patched_run,build/runs/held_phase,tests/faults/chop_drv_phase2_held.patch,blk_reset blk_clk,--corner tt -j 2)
 
 # Time points of the clocking path alone at tt in EMG
 run-edge-cost: build
