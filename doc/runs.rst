@@ -1149,8 +1149,8 @@ standing. On a copy of chop_drv with the change of
 ``tests/faults/chop_drv_phase2_held.patch`` (the pull-down of ci2b with its
 source on VDD, which ``make run-held-phase`` applies), the bench at tt
 printed ``op_phase2_ok = 0`` and ``op_phase2_mode1_ok = 0``, the phase 1
-figures at 1 and no gap, because ci2b never fell through VDD/2 (the held
-copies still inside ``blk_clk`` then).
+figures at 1 and no gap, because ci2b never fell through VDD/2. The make
+target on the split benches (commit bd52bfb) printed the same.
 reset_phase2_ecg and reset_phase2_emg failed and nonoverlap read no value.
 
 Cost of a chop edge
