@@ -132,9 +132,14 @@ Characterization
 The figures below come from three kinds of run:
 
 - CI: ``signoff run signoff/chopamp.toml`` in a whole CI run on a clean
-  clone of commit b0eeb9f, in which the five first-stage leaves (chop_in,
-  fc_pair, fc_sink, chop_out, fc_load) are simulated as extracted from the
-  drawn core with their capacitance, inside the rest of the schematic. This is the extracted core in the tables.
+  clone, in which the five first-stage leaves (chop_in, fc_pair, fc_sink,
+  chop_out, fc_load) are simulated as extracted from the drawn core with
+  their capacitance, inside the rest of the schematic. This is the
+  extracted core in the tables. The transient rows (gain, tone, ripple,
+  corner, supply and the model's ripple) come from the CI run of fdcf498,
+  with the chop clocks written out edge by edge, and the other rows from the
+  CI run of b0eeb9f, whose held-phase benches the later changes did not
+  touch.
 - Recorded runs outside CI, made by the make targets that
   ``doc/runs.rst`` names, on the same netlists.
 - The real-number model in ``model/chopamp.sv``, whose parameters the model
@@ -187,13 +192,13 @@ count at the chop frequency, and the others at 10 Hz.
      - model records at tt (make run-model-records), model
    * - Closed-loop gain at AOUT, 5 mV at 100 Hz (V/V)
      - 9.8 to 10.2
-     - 10.000
-     - 10.000
+     - 9.9999
+     - 9.9999
      - 10.000
      - 10.000
      - 9.9995
      - 9.9995
-     - gain, CI, extracted core
+     - gain, CI of fdcf498, extracted core
    * - Gain to FOUT at 100 Hz (V/V)
      - 9.5 to 10.5
      - 10.093
@@ -202,34 +207,34 @@ count at the chop frequency, and the others at 10 Hz.
      - 10.039
      - 10.055
      - 10.007
-     - gain, CI, extracted core
+     - gain, CI of fdcf498, extracted core
    * - 100 Hz tone leak at FOUT, 1 mV at the pair (%)
      - at most 1
-     - 0.0026
-     - 0.37
-     - 0.0037
-     - 0.39
+     - 0.0018
+     - 0.0040
+     - 0.0027
+     - 0.0048
      - 0.0024
-     - 0.36
-     - tone, CI, extracted core
+     - 0.0038
+     - tone, CI of fdcf498, extracted core
    * - Chopping ripple at FOUT over the window, 1 mV DC at the pair (mVpp)
      - at most 1
      - 0.131
-     - 0.221
+     - 0.098
      - 0.107
-     - 0.197
+     - 0.095
      - 0.278
-     - 0.396
-     - ripple, CI, extracted core
+     - 0.255
+     - ripple, CI of fdcf498, extracted core
    * - Chopping ripple in each chop period, transistors (mVpp)
      - 
      - 0.108
-     - 0.099
+     - 0.096
      - 0.080
      - 0.089
      - 0.276
-     - 0.251
-     - model, CI, extracted core
+     - 0.250
+     - model, CI of fdcf498, extracted core
    * - Chopping ripple in each chop period, model (mVpp)
      - 
      - 0.090
@@ -238,16 +243,16 @@ count at the chop frequency, and the others at 10 Hz.
      - 0.092
      - 0.285
      - 0.256
-     - model, CI, model fitted to the extracted core
+     - model, CI of fdcf498, model fitted to the extracted core
    * - Model against transistors on ripple (dB)
      - at most 3
      - 1.56
-     - 1.86
+     - 1.59
      - 0.58
-     - 0.31
+     - 0.29
      - 0.28
-     - 0.18
-     - model, CI
+     - 0.21
+     - model, CI of fdcf498
    * - Filter -3 dB frequency (Hz)
      - 
      - 351
@@ -265,7 +270,7 @@ count at the chop frequency, and the others at 10 Hz.
      - 
      - 
      - 
-     - corner, CI, extracted core
+     - corner, CI of fdcf498, extracted core
    * - Loop phase margin, worst of both phases and a 1 Ohm to 100 kOhm reference electrode (deg)
      - at least 55
      - 68.6
@@ -305,12 +310,12 @@ count at the chop frequency, and the others at 10 Hz.
    * - Supply current, both supplies (uA)
      - at most 230, tt only
      - 123.5
-     - 123.6
+     - 123.7
      - 
      - 
      - 
      - 
-     - supply, CI, extracted core
+     - supply, CI of fdcf498, extracted core
    * - Bias settling after VDD reaches 90 % of a 1 ms ramp (us)
      - at most 100
      - 0

@@ -1030,6 +1030,88 @@ The two readings differ by 0.0017 percentage points, so the floor of 0.01
 percentage points, not 0.001, is what lets the ECG row print, at a
 thousandth of its limit.
 
+Ripple, tone and gain before and after the clock change
+-------------------------------------------------------
+
+Before: the CI run of b0eeb9f (PULSE clocks, KLU, the tone leak over one
+100 Hz period from 2 ms). After: the CI run of a clean clone of fdcf498 (the
+clocks written out edge by edge, the default solver, the tone leak over two
+periods from 2 ms). Both simulate the five first-stage leaves extracted
+inside the rest of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, ECG
+     - tt, EMG
+     - ss_cold, ECG
+     - ss_cold, EMG
+     - ff_hot, ECG
+     - ff_hot, EMG
+   * - tone.leak_pct before (%)
+     - 0.0026
+     - 0.373
+     - 0.0037
+     - 0.385
+     - 0.0024
+     - 0.364
+   * - tone.leak_pct after (%)
+     - 0.0018
+     - 0.0040
+     - 0.0027
+     - 0.0048
+     - 0.0024
+     - 0.0038
+   * - ripple.pp_mv before (mVpp)
+     - 0.131
+     - 0.221
+     - 0.107
+     - 0.197
+     - 0.278
+     - 0.396
+   * - ripple.pp_mv after (mVpp)
+     - 0.131
+     - 0.098
+     - 0.107
+     - 0.095
+     - 0.278
+     - 0.255
+   * - gain.amp before (V/V)
+     - 10.000
+     - 10.000
+     - 10.000
+     - 10.000
+     - 9.9995
+     - 9.9995
+   * - gain.amp after (V/V)
+     - 9.9999
+     - 9.9999
+     - 10.000
+     - 10.000
+     - 9.9995
+     - 9.9995
+   * - gain.out before (V/V)
+     - 10.093
+     - 10.020
+     - 10.027
+     - 10.039
+     - 10.055
+     - 10.007
+   * - gain.out after (V/V)
+     - 10.093
+     - 10.020
+     - 10.027
+     - 10.039
+     - 10.055
+     - 10.007
+
+The EMG tone leak falls about a hundredfold and the EMG ripple by 36 to
+56 %, because the late edges are gone. The 4 kHz clock lost no edge, so the
+ECG ripple and both gains are unchanged to the digits shown. The ECG tone
+leak moves within its noise near 0.002 %, because it is now read over two
+periods.
+
 Filter alive in every chopping bench
 ------------------------------------
 

@@ -30,7 +30,7 @@ The datasheet, `doc/datasheet.rst`, is the user guide for integration: pins,
 operating conditions, integration rules, every figure at every corner and
 mode with its run, the curves and the model. The headline rows are below.
 They come from `signoff run signoff/chopamp.toml` in a whole CI run on a
-clean clone of commit b0eeb9f, in which the five
+clean clone of commit fdcf498, in which the five
 first-stage leaves (chop_in, fc_pair, fc_sink, chop_out, fc_load) are
 simulated as extracted from `layout/core.tcl` with their capacitance, inside
 the rest of the schematic. Noise is an estimate from .noise with the
@@ -39,15 +39,18 @@ choppers held in one phase, since ngspice has no periodic noise analysis.
 | Row | Limit | Worst over tt, ss_cold and ff_hot, both modes | Bench |
 |---|---|---|---|
 | Input noise at 10 Hz ahead of the filter (nV/rtHz, estimate) | at most 80 | 38.7 (ff_hot, ECG) | noise |
-| 100 Hz tone leak at FOUT, against the source's own amplitude (%) | at most 1 | 0.385 (ss_cold, EMG) | tone |
-| Chopping ripple at FOUT, on the simulator's own points (mVpp) | at most 1 | 0.396 (ff_hot, EMG) | ripple |
+| 100 Hz tone leak at FOUT, against the source's own amplitude (%) | at most 1 | 0.0048 (ss_cold, EMG) | tone |
+| Chopping ripple at FOUT, on the simulator's own points (mVpp) | at most 1 | 0.278 (ff_hot, ECG) | ripple |
 | Closed-loop gain error at AOUT (%) | at most 2 | 0.005 | gain |
 | Residual offset, mean +- 3 sigma of 30 samples at tt (uV) | at most 100 | 65.7 | offset |
 | Loop phase margin into 20 pF (deg) | at least 55 | 61.9 (ff_hot) | loop |
-| Supply current at tt (uA) | at most 230 | 123.6 | supply |
-| Model against transistors on ripple at FOUT (dB) | at most 3 | 1.86 (tt, EMG) | model |
+| Supply current at tt (uA) | at most 230 | 123.7 | supply |
+| Model against transistors on ripple at FOUT (dB) | at most 3 | 1.59 (tt, EMG) | model |
 | Model's fitted ECG filter frequency at tt (Hz), a row of the project | 300 to 400 | 327.4 | model |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | logic |
+| Logic bench pair-source failures, a row of the project | 0 | 0 | logic |
+| chop_drv's held phases with RSTN low, rows of the project | right in each phase and mode | right at every corner | blk_reset, blk_clk |
+| Break-before-make gap (ns), a row of the project | at least 6.3 | 9.03 (ff_hot) | blk_clk |
 | Flow violations, setup and hold slack (ns) | 0, at least 0 | 0, 9.19, 0.116 | flow |
 
 The five drawn leaves pass DRC with 0 errors and LVS in their own
