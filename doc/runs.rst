@@ -1414,3 +1414,46 @@ host:
 Both ripple runs read 0.0979 mVpp. KLU saved 5 to 7 % of the time and ran
 through fewer step runs, so ``.options klu`` left ``benches/fixture.inc``,
 and every chopping transient now runs on the default solver.
+
+Run time as it stands
+---------------------
+
+A whole CI run on a clean clone of f0706eb with an empty HOME, on an
+otherwise idle 8-core host, exited 0 in 1551 s with 160 CPU-minutes (9,618 s
+of user and system time of ``.ci/run``), against 125.5 CPU-minutes and
+1364 s for the clean clone of b81c445 before these changes. The run times
+of its benches are in the README. The new and changed rows cost, in that
+run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row or change
+     - Runs
+     - CPU-seconds in the CI run
+   * - tone_leak read over two 100 Hz periods from 2 ms (22 ms runs, where ECG ran 12 ms and EMG 12 to 19 ms)
+     - 6
+     - 3,124 in all, against about 1,520 before
+   * - the default solver in place of KLU (gain, ripple, corner, supply, offset, model)
+     - all chopping runs
+     - about 5 to 7 % of each (gain: 1,612 in all, against about 1,480)
+   * - reset_phase1_ecg, reset_phase2_ecg, reset_phase1_emg, reset_phase2_emg (blk_reset, an operating point)
+     - 3
+     - about 3
+   * - reset_phase_rtl, nonoverlap (blk_clk, which ran in no CI run before)
+     - 3
+     - 212
+   * - logic_pair_failures (read from the logic run that was already there)
+     - 0
+     - 0
+   * - the edge, bias and follow checks (post-processing of each chopping run)
+     - all chopping runs
+     - a few seconds each
+
+With nothing else running, one thread each, the EMG gain run at tt took
+365 s and the EMG tone run at tt 774 s (``signoff sim signoff/chopamp.toml
+gain`` and ``tone --corner tt --at mode=1``, commit a111087, whole command).
+A chop edge costs about 200 accepted time points, nearly all of them from
+the clocking path (see "Cost of a chop edge"), so a leaner chop_drv and
+lvl_up could take at most about half of a chopping transient's points.
+Both run-time rows stay open in ``signoff/pending``.

@@ -92,28 +92,30 @@ off.
 | `make layout-png` | redraws `doc/img/core.png` from the drawn core |
 
 `.ci/run` installs the Debian packages that the build uses, runs `make test`
-and prints `signoff/pending`. A whole CI run on a clean clone of b0eeb9f with
-an empty HOME, on 8 cores with nothing else running, took 1271 s (21 minutes)
-and 124 CPU-minutes (user and system time of `.ci/run`), and ended with
-SIGNOFF PASS for the five drawn leaves and for chopamp, with its five faults
-caught. The two rows still open, run time and CPU budget (80 CPU-minutes),
-stand in `signoff/pending`.
+and prints `signoff/pending`. A whole CI run on a clean clone of f0706eb with
+an empty HOME, on 8 cores with nothing else running, took 1551 s (26 minutes)
+and 160 CPU-minutes (user and system time of `.ci/run`), and ended with
+SIGNOFF PASS for the five drawn leaves and for chopamp (25 of 25 rows, five
+faults caught). The rows still open, run time, CPU budget (80 CPU-minutes)
+and the electrode-step recovery, stand in `signoff/pending`.
 
 | Bench | Run time of one run at tt, ECG and EMG (s, in that CI run, eight runs sharing 8 cores) |
 |---|---|
-| gain | 156, 329 |
-| tone | 156, 348 |
-| corner | 149, 143 |
-| model (block runs, transistor ripple run and Icarus) | 101, 162 |
-| ripple | 67, 120 |
-| supply | 16, 32 |
-| offset | 18 to 32 a sample, 60 samples (1423 s in all) |
-| noise | 14, 20 (.noise) |
-| loop | 79 (.ac, all cases) |
-| logic, flow | 79, 58 (one run each) |
+| gain | 173, 363 |
+| tone (two 100 Hz periods from 2 ms) | 324, 728 |
+| corner | 169, 165 |
+| model (block runs, transistor ripple run and Icarus) | 107, 178 |
+| ripple | 78, 138 |
+| supply | 17, 36 |
+| offset | 20 to 30 a sample, 60 samples (1495 s in all) |
+| noise | 32, 38 (.noise) |
+| loop | 78 (.ac, all cases) |
+| blk_clk, blk_reset | 71, 1 (one run each a corner) |
+| logic, flow | 83, 60 (one run each) |
 
-The EMG gain and tone runs (317 to 362 s at the three corners) miss the
-3 minutes that a transient is allowed; see `signoff/pending`.
+The EMG gain and tone runs (351 to 365 s and 713 to 733 s at the three
+corners) miss the 3 minutes that a transient is allowed; see
+`signoff/pending`.
 
 ## Design
 
