@@ -985,9 +985,8 @@ lay within 13 ns. These runs used the KLU solver, which the fixture had then.
 
 ``make run-tone-windows`` runs the tone bench for 42 ms at tt and ss_cold
 in EMG and reads the leak over two 100 Hz periods from every window start
-between 2 and 22 ms. The readings below come from runs of the tone bench of
-commit 7efcb18 (KLU, the clocks written out), whose figure and window are
-those of the committed bench.
+between 2 and 22 ms. The readings below come from that target on commit
+6c04a64 (the default solver, the clocks written out).
 
 .. list-table::
    :header-rows: 1
@@ -996,29 +995,30 @@ those of the committed bench.
      - tt, EMG (%)
      - ss_cold, EMG (%)
    * - 2
-     - 0.004024
-     - 0.004761
+     - 0.004034
+     - 0.004763
    * - 6
-     - 0.004024
-     - 0.004750
+     - 0.004038
+     - 0.004762
    * - 10
-     - 0.004033
-     - 0.004738
+     - 0.004037
+     - 0.004765
    * - 14
-     - 0.004033
-     - 0.004750
+     - 0.004035
+     - 0.004767
    * - 18
      - 0.004035
-     - 0.004748
+     - 0.004769
    * - 22
-     - 0.004037
-     - 0.004750
+     - 0.004036
+     - 0.004762
 
 Over the eleven starts (2 to 22 ms in steps of 2 ms) the leak moved between
-0.004024 and 0.004037 % at tt and between 0.004738 and 0.004761 % at ss_cold,
-less than 0.5 % of its value. With the PULSE clocks, the design review's
-32 ms run at tt in EMG read 0.21 to 0.48 % over one-period windows. The tone
-bench reads two periods from 2 ms in both modes and prints no figure unless
+0.004033 and 0.004038 % at tt and between 0.004759 and 0.004770 % at
+ss_cold, less than 0.3 % of its value. The same commands on 42 ms runs of
+commit 7efcb18 (KLU) read 0.004024 to 0.004037 % and 0.004738 to
+0.004761 %. With the PULSE clocks, the design review's 32 ms run at tt in
+EMG read 0.21 to 0.48 % over one-period windows. The tone bench reads two periods from 2 ms in both modes and prints no figure unless
 the leak over each agrees with the next within 10 % or 0.01 percentage
 points (1 % of the row's limit), whichever is larger.
 
@@ -1252,7 +1252,9 @@ solver that the fixture then had and the clocks written out edge by edge in
 - the whole circuit with the clocking path replaced by ideal phase sources
   that follow chop_ctrl's output, from a copy of the ripple deck.
 
-The counts and times come from ``rusage all`` after the transient. For the
+The counts and times come from ``rusage all`` after the transient.
+``make run-edge-cost`` on the default solver, after KLU left the benches,
+printed the same 18,081 accepted points (commit 6c04a64). For the
 whole circuit they come from a copy of the ripple deck with that line added,
 which accepted the same 18,701 points. Edge counts are taken over the 60
 edges of ci1 from 1 to 4 ms. An edge's points lie from 1 us before the phase
