@@ -981,7 +981,8 @@ solver stepped over the 10 kHz clock's rise at 17 of 180 clock edges in the
 gain window, 41 of 400 in the tone window and 5 of 40 in the ripple window,
 and each of those clock edges had its phase edge about 0.5 us after the
 clock's interpolated crossing (worst 511 ns), where every other phase edge
-lay within 13 ns. These runs used the KLU solver, which the fixture had then.
+lay within 13 ns. These figures come from the target on commit 30f6586
+(default solver); an earlier run with KLU gave the same counts.
 
 ``make run-tone-windows`` runs the tone bench for 42 ms at tt and ss_cold
 in EMG and reads the leak over two 100 Hz periods from every window start
@@ -1130,13 +1131,14 @@ first were the older ones: FOUT's start in tone (7.3 to 7.9 mV off) and
 FOUT's drift in gain (2.5 to 3.1 mV) and ripple (0.38 mV), because the dead
 OTAs let FOUT wander. Read again with only the new checks, every one of the
 six runs failed on OTA1's Vsg (0.52 to 0.53 V at t = 0), and the gain runs
-also on the follow check (FOUT's mean 19.9 mV from AOUT's in ECG, where the
-orbit start holds FOUT). The ripple runs kept FOUT's mean on AOUT's, because
+also on the follow check (FOUT's mean 19.7 mV from AOUT's in ECG and 6.3 mV
+in EMG, where the orbit start holds FOUT). The ripple runs kept FOUT's mean on AOUT's, because
 the ripple bench holds FOUT at REF, where AOUT's mean also sits, so only the
 bias check sees a dead filter there. A first patch that cut ilpf at bias_gen
 left a node with no DC path, and the operating point failed in every run
 (REF 0.85 V off VDD/2), so it showed nothing of the new checks and was
-replaced. These runs used the KLU solver, which the fixture had then.
+replaced. These figures come from the target on commit 30f6586 (default
+solver); an earlier run with KLU gave the same.
 
 Clocking path in reset
 ----------------------
