@@ -16,13 +16,7 @@ namespace eval chop_average {}
 
 # Return the trapezoid mean of values over samples index..end
 proc chop_average::mean {times values index} {
-    set area 0.0
-    set last [expr {[llength $times] - 1}]
-    for {set i $index} {$i < $last} {incr i} {
-        set step [expr {[lindex $times $i+1] - [lindex $times $i]}]
-        set area [expr {$area + 0.5 * $step * ([lindex $values $i] + [lindex $values $i+1])}]
-    }
-    return [expr {$area / ([lindex $times end] - [lindex $times $index])}]
+    wave::mean [lrange $times $index end] [lrange $values $index end]
 }
 
 # Return the peak-to-peak span of values over samples index..end

@@ -15,50 +15,15 @@ source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval recovery {}
 
-# Return the running trapezoid integral of values, one entry a sample
-proc recovery::integral {times values} {
-    set sums [list 0.0]
-    set sum 0.0
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
-        set sum [expr {$sum + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
-        lappend sums $sum
-        set t0 $t1
-        set v0 $v1
-    }
-    return $sums
-}
-
-# Return the integral from the first sample to time, inside the samples
-# The segment that holds time is split on the straight line between its points.
-proc recovery::integral_at {times values sums time} {
-    set last [expr {[llength $times] - 1}]
-    set index [lsearch -sorted -real -bisect $times $time]
-    if {$index < 0} { error "time [format %g $time] s lies before the first sample" }
-    if {$index >= $last} {
-        if {$time > [lindex $times end] * (1 + 1e-12)} {
-            error "time [format %g $time] s lies after the last sample"
-        }
-        return [lindex $sums end]
-    }
-    set t0 [lindex $times $index]
-    set t1 [lindex $times $index+1]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values $index+1]
-    set vt [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0) : $v0}]
-    expr {[lindex $sums $index] + 0.5 * ($time - $t0) * ($v0 + $vt)}
-}
-
-# Return the mean over from..to
-proc recovery::mean {times values sums from to} {
-    expr {([integral_at $times $values $sums $to] - [integral_at $times $values $sums $from]) / ($to - $from)}
+# Return the mean over from..to, its ends interpolated between the samples
+proc recovery::mean {times values from to} {
+    set piece [wave::until [wave::cut [dict create time $times value $values] $from] $to]
+    wave::mean [dict get $piece time] [dict get $piece value]
 }
 
 # Return the recovery time after the event, with notes on the search
 proc recovery::search {times values settings} {
     dict with settings {}
-    set sums [integral $times $values]
     set stop [lindex $times end]
 
     # Take the final value from the last chop periods
@@ -67,13 +32,13 @@ proc recovery::search {times values settings} {
         error [format "the run ends %.4g ms after the event, too short for one chop period and %g final ones" \
             [expr {($stop - $event) * 1e3}] $final]
     }
-    set settled [mean $times $values $sums $settled_from $stop]
+    set settled [mean $times $values $settled_from $stop]
 
     # Check that the overload reached the vector before the event
     if {$event - $period < [lindex $times 0]} {
         error "no whole chop period before the event at [format %g $event] s"
     }
-    set before [mean $times $values $sums [expr {$event - $period}] $event]
+    set before [mean $times $values [expr {$event - $period}] $event]
     if {abs($before - $settled) < $moved} {
         error [format "the chop period before the event reads %.4g mV from the final value, less than %.4g mV: the overload did not reach the output" \
             [expr {($before - $settled) * 1e3}] [expr {$moved * 1e3}]]

@@ -305,6 +305,15 @@ proc wave::follow_spec {text} {
     list $vector $reference $tolerance
 }
 
+# Return the trapezoid mean of values over all their samples
+proc wave::mean {times values} {
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set area [expr {$area + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
+    }
+    expr {$area / ([lindex $times end] - [lindex $times 0])}
+}
+
 # Fail unless the mean of vector over the window's whole chop periods lies
 # within tolerance of the reference's mean over the same periods
 # A filter of unity gain at DC, once alive, holds its output's mean on its
@@ -312,16 +321,8 @@ proc wave::follow_spec {text} {
 proc wave::check_follow {spec window path} {
     lassign $spec vector reference tolerance
     set times [lindex [dict values $window] 0]
-    set means {}
-    foreach name [list $vector $reference] {
-        set area 0.0
-        set values [column $window $name $path]
-        foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
-            set area [expr {$area + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
-        }
-        lappend means [expr {$area / ([lindex $times end] - [lindex $times 0])}]
-    }
-    lassign $means mean base
+    set mean [mean $times [column $window $vector $path]]
+    set base [mean $times [column $window $reference $path]]
     if {abs($mean - $base) > $tolerance} {
         error [format "%s's mean over the window is %.4g mV, %s's %.4g mV, more than %.4g mV apart: the block does not follow its input" \
             $vector [expr {$mean * 1e3}] $reference [expr {$base * 1e3}] [expr {$tolerance * 1e3}]]
