@@ -423,3 +423,17 @@ normal operation) keeps the starved branch out of the rail. With it the
 extracted deck ran through at tt and ff_hot, but it still stopped at ss_cold
 13 us after the release, where the other folding node had risen to the tail.
 It does not cure the cause and is not in the netlist.
+
+Operating point lost by the clocking bench at ff_hot
+----------------------------------------------------
+
+The clocking bench, with four held copies of the clocking path beside the
+one wired to chop_ctrl's RTL, printed no figure at ff_hot: gmin stepping,
+source stepping and the transient operating point all failed. It had no
+row, so no run judged it. ngspice's default operating-point sequence
+(``optran 1 1 1 100n 10u 0``) skips the plain Newton iteration, which
+converges there. The held copies now have their own operating-point bench
+(blk_reset), and both benches try the plain iteration first with the
+transient operating point turned off (``optran 0 1 1 0 10u 0``), so a lost
+operating point stops the run.
+
