@@ -208,7 +208,7 @@ count at the chop frequency, and the others at 10 Hz.
      - 10.055
      - 10.007
      - gain, CI of fdcf498, extracted core
-   * - 100 Hz tone leak at FOUT, 1 mV at the pair (%)
+   * - 100 Hz tone leak at FOUT at 50 % clock duty, 1 mV at the pair (%)
      - at most 1
      - 0.0018
      - 0.0040
@@ -298,7 +298,7 @@ count at the chop frequency, and the others at 10 Hz.
      - 0.57
      - 
      - loop, CI, extracted core
-   * - REF buffer phase margin, worst electrode (deg)
+   * - REF buffer phase margin with Rin returned to a fixed VDD/2, worst electrode (deg)
      - at least 55
      - 73.0
      - 
@@ -388,6 +388,13 @@ count at the chop frequency, and the others at 10 Hz.
      - 0.4
      - 1.5
      - clock_stop (make run-clock-stop), extracted core
+
+In chopamp, Rin returns to FB, which the amplifier holds at INP, so REF also
+drives the body capacitance through Rin and the buffer's phase margin is
+lower than this row.
+
+A duty error D adds abs(2D - 1) of the amplified disturbance, 0.3 % at the
+50.15 % limit (see Integration rules).
 
 Time to a valid FOUT counts from the end of the ramp, the MODE change or the
 end of the RSTN pulse to the start of the first 10 ms window after which

@@ -39,7 +39,7 @@ choppers held in one phase, since ngspice has no periodic noise analysis.
 | Row | Limit | Worst over tt, ss_cold and ff_hot, both modes | Bench |
 |---|---|---|---|
 | Input noise at 10 Hz ahead of the filter (nV/rtHz, estimate) | at most 80 | 38.7 (ff_hot, ECG) | noise |
-| 100 Hz tone leak at FOUT, against the source's own amplitude (%) | at most 1 | 0.0048 (ss_cold, EMG) | tone |
+| 100 Hz tone leak at FOUT at 50 % clock duty, against the source's own amplitude (%) | at most 1 | 0.0048 (ss_cold, EMG) | tone |
 | Chopping ripple at FOUT, on the simulator's own points (mVpp) | at most 1 | 0.278 (ff_hot, ECG) | ripple |
 | Closed-loop gain error at AOUT (%) | at most 2 | 0.005 | gain |
 | Residual offset, mean +- 3 sigma of 30 samples at tt (uV) | at most 100 | 65.7 | offset |
@@ -282,9 +282,6 @@ FSEL names it, that FSEL changes on a rising edge of its clock, that no CHOP
 pulse is shorter than half a 10 kHz period, that FOUT returns to its steady
 100 Hz amplitude after a MODE change each way with both clocks running, and
 that chopping resumes once RSTN is pulsed after the old clock has stopped.
-Since CHOP cancels out of the model's
-signal path" to the end of that paragraph ("runs under `timeout`.") with:
-
 Since CHOP cancels out of the model's signal path when both choppers share
 its sign, the bench also puts 1 mV DC on the model's pair test source and
 requires FOUT's mean over a whole 100 Hz period to stay within 0.1 mV of the
