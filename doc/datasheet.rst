@@ -391,10 +391,10 @@ count at the chop frequency, and the others at 10 Hz.
 
 In chopamp, Rin returns to FB, which the amplifier holds at INP, so REF also
 drives the body capacitance through Rin and the buffer's phase margin is
-lower than this row.
+lower than the REF buffer row above.
 
-A duty error D adds abs(2D - 1) of the amplified disturbance, 0.3 % at the
-50.15 % limit (see Integration rules).
+To the tone leak row, a duty error D adds abs(2D - 1) of the amplified
+disturbance, 0.3 % at the 50.15 % limit (see Integration rules).
 
 Time to a valid FOUT counts from the end of the ramp, the MODE change or the
 end of the RSTN pulse to the start of the first 10 ms window after which
